@@ -1,0 +1,36 @@
+PYTHON ?= python3
+VENV := build/venv
+VPY := $(VENV)/bin/python
+CONFIG := signoff/hopvernier.toml
+
+.PHONY: all setup rtl convert test signoff clean
+
+all: rtl
+
+# PYTHON ENVIRONMENT
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+setup: $(VENV)/.done
+
+# TRIM LOGIC FOR NGSPICE
+build/rtl/hv_trim.vvp: rtl/hv_trim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+rtl: build/rtl/hv_trim.vvp
+
+# WHOLE-CIRCUIT CONVERSION AT TYPICAL
+convert: setup rtl
+	signoff sim $(CONFIG) convert --corner tt
+
+test: setup rtl
+	$(VPY) -m pytest -q tests
+
+signoff: setup rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,57 @@
+hopvernier whole circuit: supply ramp, start-up trim, four conversions
+
+.include ip/hopvernier.spice
+
+* SCHEDULE
+.param t_ramp = 0.5u
+.param t_reset = 2.5u
+.param t_first = 8.2u
+.param t_slot = 100n
+.param t_clear = 20n
+.param t_launch = 30n
+.param t_release = 90n
+.param t_edge = 100p
+.param tin1 = 0.25n
+.param tin2 = 0.75n
+.param tin3 = 1.25n
+.param tin4 = 1.85n
+
+* START, STOP AND CLEAR FROM 50 OHM SOURCES
+.param s1 = {t_first}
+.param s2 = {t_first + t_slot}
+.param s3 = {t_first + 2*t_slot}
+.param s4 = {t_first + 3*t_slot}
+vstart start_source 0 pwl(0 0
++ {s1+t_launch} 0 {s1+t_launch+t_edge} {vdd} {s1+t_release} {vdd} {s1+t_release+t_edge} 0
++ {s2+t_launch} 0 {s2+t_launch+t_edge} {vdd} {s2+t_release} {vdd} {s2+t_release+t_edge} 0
++ {s3+t_launch} 0 {s3+t_launch+t_edge} {vdd} {s3+t_release} {vdd} {s3+t_release+t_edge} 0
++ {s4+t_launch} 0 {s4+t_launch+t_edge} {vdd} {s4+t_release} {vdd} {s4+t_release+t_edge} 0)
+vstop stop_source 0 pwl(0 0
++ {s1+t_launch+tin1} 0 {s1+t_launch+tin1+t_edge} {vdd} {s1+t_release} {vdd} {s1+t_release+t_edge} 0
++ {s2+t_launch+tin2} 0 {s2+t_launch+tin2+t_edge} {vdd} {s2+t_release} {vdd} {s2+t_release+t_edge} 0
++ {s3+t_launch+tin3} 0 {s3+t_launch+tin3+t_edge} {vdd} {s3+t_release} {vdd} {s3+t_release+t_edge} 0
++ {s4+t_launch+tin4} 0 {s4+t_launch+tin4+t_edge} {vdd} {s4+t_release} {vdd} {s4+t_release+t_edge} 0)
+vclear clr_source 0 pwl(0 0 {t_ramp} {vdd}
++ {s1+t_clear} {vdd} {s1+t_clear+t_edge} 0 {s2} 0 {s2+t_edge} {vdd}
++ {s2+t_clear} {vdd} {s2+t_clear+t_edge} 0 {s3} 0 {s3+t_edge} {vdd}
++ {s3+t_clear} {vdd} {s3+t_clear+t_edge} 0 {s4} 0 {s4+t_edge} {vdd}
++ {s4+t_clear} {vdd} {s4+t_clear+t_edge} 0)
+rstart start_source start 50
+rstop stop_source stop 50
+rclear clr_source clr 50
+
+* SUPPLIES, TRIM LOGIC AND DEVICE UNDER TEST
+.include benches/whole_circuit.inc
+
+.control
+save v(start) v(stop) v(eoc) v(fs) v(done) i(vmeas)
++ v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
++ v(code4) v(code3) v(code2) v(code1) v(code0)
+* Only the conversions are stored. The trim runs before them, and its
+* result is read from the trim pins at the start of the stored window.
+tran 50p 8.6u 8.15u
+set filetype=binary
+write convert.raw
+.endc
+
+.end

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan. They worked concrete cases by hand from the kit's
+model files and did not simulate. A second reading of the plan added three
+cases (S1 to S3). Each row gives the failing case, its severity, the fix taken
+into the design, and the test or run that covers it. Where a run is still to
+be built, the row names the stage that will add it, and the part stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The trim threshold sat half a step below 160 counts, so a search could
+       end one code fast (2.043 ns from an untrimmed 2.000 ns) and about a
+       quarter of trims landed above 2.05 ns.
+     - high
+     - A trial bit is kept while the count is at most N_keep, half a trim
+       step above the count of an exact 2.00 ns ring through the launch
+       latency (a parameter of ``hv_trim``, 161 by default).
+     - ``convert.period_ns`` at every corner runs the real search. The
+       self-checking ``trim_tb`` bench against an ideal nearest-code search
+       is a later stage (pending).
+   * - R2
+     - The stage budget of 65 fF at 70 uA gives an 8.4 ns period, and at
+       2 ns it costs 1.89 mW.
+     - high
+     - Ring period and power are budgeted from Ts = 5 C VDD / I, at about
+       45 to 50 fF a node and 0.22 mA a ring.
+     - ``convert.power_mw`` at typical.
+   * - R3
+     - With a PTAT reference alone, the untrimmed period spreads 2.3 to 1
+       over the corner crossings against a trim reach of 1.97 to 1.
+     - high
+     - A CTAT leg (a gate-source voltage across res_high_po) is mixed into
+       the beta multiplier's PTAT current to flatten the untrimmed period
+       over temperature. The trim stays 5 bits.
+     - ``step.untrimmed_ts_ns`` at the three corners. The four crossings
+       run outside CI and are recorded in ``doc/crossings.md`` at a later
+       stage (pending).
+   * - R4
+     - A single bias diode a ring and small switch devices give a step sigma
+       at or above 5 ps.
+     - high
+     - Every current-setting ring device is a set of separate unit
+       instances, and the array units are sized for 0.35% in current.
+     - ``step_sigma`` (30 fixed-seed samples at typical). The per-device
+       sensitivity table is a later stage.
+   * - R5
+     - The array's shared gate line (24 to 60 pF) settles too slowly for an
+       8-cycle wait and moves the trim by up to half a code.
+     - medium
+     - The search waits 32 clk_ref cycles (640 ns) before each window, and
+       the reference start-up bench is loaded by the whole array.
+     - ``ref_startup`` with ``hv_core`` as its load. The ``settle`` bench
+       (an MSB step at ss_cold) is pending.
+   * - R6
+     - Intervals near zero read 21 instead of 1, and STOP 0.5 ns before
+       START reads 15 or 16.
+     - high
+     - A range flag at STOP presets the previous-sample state, and an
+       order-error output (``err``) flags STOP before START.
+     - The ``edges`` bench (0.02, 0.05 and 1.0 ns, STOP first) is pending.
+   * - R7
+     - A TSPC counter and eoc lose their state in about 1 us at 85 C.
+     - medium
+     - The counter uses static toggle flip-flops with preset, eoc is a
+       static latch, and the TSPC flip-flops are held cleared while START is
+       low.
+     - The ``edges`` bench's 10 us hold at ff_hot is pending.
+   * - R8
+     - A synchronous 8-bit counter in the ring domain misses timing at the
+       slow corner against a 1.3 ns first trial period.
+     - medium
+     - An 8-bit ripple counter of toggle flip-flops is read two clk_ref
+       cycles after the ring stops.
+     - ``trim_flow`` slack rows, a later stage (pending).
+   * - R9
+     - The convert deck takes 9 to 17 minutes, and CI about 80 minutes on
+       2 cores.
+     - low
+     - Only the slow ring runs during the search, the step bench measures a
+       few periods a trial, and faults aim at short benches.
+     - CI wall time, recorded in the README from the CI run.
+   * - R10
+     - The step bench used the search's own decision rule, so a mis-centred
+       rule could not be seen there.
+     - medium
+     - The step bench picks the code nearest 2.00 ns, and the convert bench
+       runs the real search.
+     - ``step`` and ``convert``. The search's rule against an ideal
+       nearest-code search in ``trim_tb`` is pending.
+   * - S1
+     - The range flag and the first sample switch at nearly the same
+       interval through different paths. Between the two (for example a
+       flag at 1.03 ns and a sample change at 0.99 ns) the conversion ends
+       at once with code 0 or 1 instead of 10.
+     - high
+     - The range flag samples START delayed by about 0.5 ns at the STOP
+       edge. Any delay from 0.2 to 0.8 ns is safe, because the first sample
+       is 1 over that whole range.
+     - Detector runs with stand-in ring waveforms, Tin swept near Ts/2 and
+       Ts. A fine Tin sweep on the whole circuit joins the ``edges`` bench
+       (pending).
+   * - S2
+     - Separate pfet starving devices large enough for matching hold 30 to
+       60 fC of channel charge at zero Vds. That charge reaches a 45 to
+       50 fF node when the switch turns on, so the mirror current no longer
+       sets the edge.
+     - high
+     - See the ring's design notes. The ring's period against bias current
+       (32, 48 and 63 uA) is measured at each corner.
+     - ``step`` at every corner and ``step_sigma``.
+   * - S3
+     - START high during the trim keeps the slow ring running after cal
+       falls. The search then settles near 2.25 ns, a 112 ps step, with
+       done asserted and no error.
+     - high
+     - The launch gates are AO21 cells. The slow ring runs from
+       (start AND done) OR cal and the fast ring from (stop AND done) OR 0,
+       so START and STOP are blocked until the trim is done and both still
+       see equal delays.
+     - A trim run with START held high and one with START pulsing is
+       pending.
