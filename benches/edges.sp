@@ -76,7 +76,7 @@ rclear clr_source clr 50
 save v(start) v(stop) v(eoc) v(err) v(fs) v(done) i(vmeas)
 + v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 50p 29.13u 8.15u
+tran 500p 29.13u 8.15u
 set filetype=binary
 write edges.raw
 .endc

@@ -4,10 +4,13 @@
 vsupply vsource 0 pwl(0 0 {t_ramp} {vdd})
 rsupply vsource vsense 0.2
 vmeas vdd vsense 0
-vlogic vlogic 0 pwl(0 0 {t_ramp} {vdd})
+vlogic vlogic_source 0 pwl(0 0 {t_ramp} {vdd})
+rlogic vlogic_source vlogic 0.2
 
 * TRIM LOGIC IN ICARUS
-vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+* The clock is offset by 3.7 ns so that its edges never coincide with a
+* stimulus corner; a shared breakpoint stalled the time step at the first try.
+vclock clock_source 0 pulse(0 {vdd} 3.7n 100p 100p 9.9n 20n)
 vreset reset_source 0 pwl(0 0 {t_reset} 0 {t_reset+1n} {vdd})
 a_in [clock_source reset_source fs] [d_clock d_reset d_fs] to_logic
 a_trim [d_clock d_reset d_fs] [d_cal d_done d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] trim_logic

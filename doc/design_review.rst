@@ -50,8 +50,9 @@ be built, the row names the stage that will add it, and the part stands in
      - A single bias diode a ring and small switch devices give a step sigma
        at or above 5 ps.
      - high
-     - Every current-setting ring device is a set of separate unit
-       instances, and the array units are sized for 0.35% in current.
+     - The ring current is set only by the array, whose units are separate
+       instances sized for about 0.4% in current each (0.1% on the 32 to
+       34 ratio). The rings have no current-setting devices of their own.
      - ``step_sigma`` (30 fixed-seed samples at typical). The per-device
        sensitivity table is a later stage.
    * - R5
@@ -116,8 +117,12 @@ be built, the row names the stage that will add it, and the part stands in
        50 fF node when the switch turns on, so the mirror current no longer
        sets the edge.
      - high
-     - See the ring's design notes. The ring's period against bias current
-       (32, 48 and 63 uA) is measured at each corner.
+     - A one-stage run confirmed the case (189 to 271 ps to mid-supply at
+       25 to 200 uA, where the mirror current alone gives 0.9 ns). The
+       rings have no starving devices. Each ring hangs from one tail node
+       that its array units sink directly. The period then goes as about
+       I^-0.85, so the array gives 32 units to the slow ring and 34 to the
+       fast ring.
      - ``step`` at every corner and ``step_sigma``.
    * - S3
      - START high during the trim keeps the slow ring running after cal
