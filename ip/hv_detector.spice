@@ -100,10 +100,13 @@ xbclr2 clrb cl vdd vss hvd_inv widthn=0.84 widthp=1.68 $ clears six flip-flops a
 xbfs1 fs fsb vdd vss hvd_inv
 xbfs2 fsb fsi vdd vss hvd_inv
 
-* The ff path is made 20 to 60 ps slower than the fs path. The code then
-* sits 0.3 to 0.6 LSB above truncation, and Tin near zero stays clear of the
-* wrap to code 31.
-xbff1 ff ffb vdd vss hvd_inv
+* The ff path is made about 130 ps slower than the fs path. The fast ring's
+* first edge comes about 0.9 LSB early, because the launch latency is close
+* to one period of its own ring, so the extra delay puts the code near the
+* rounded interval and keeps Tin near zero clear of the wrap to code 31.
+xdff1 ff ffd1 vdd vss hvd_inv
+xdff2 ffd1 ffd2 vdd vss hvd_inv
+xbff1 ffd2 ffb vdd vss hvd_inv
 xbff2 ffb ffi vdd vss hvd_inv widthn=1.68 widthp=3.36 $ clocks three flip-flops and the counter gate
 
 * START delayed for the range flag
@@ -116,16 +119,17 @@ xdly4 d3 std vdd vss hvd_inv widthn=0.42 widthp=0.42 lengthn=0.4 lengthp=0.2
 xdly5 std stdb vdd vss hvd_inv
 
 * sample flip-flop
-* While STOP is low its output is forced to START and not START delayed, so
-* the state it holds at the first fast edge is the range flag. The fast ring
-* is stopped (ff low) whenever the force is on, so nothing fights it.
+* While STOP is low its output is forced to the range flag, 1 while START
+* delayed is still low. At the STOP edge the force lets go, and the state it
+* holds at the first fast edge is the flag. START itself takes no part,
+* because a flag that needs START high before STOP cannot set for Tin of a
+* few tens of ps. The fast ring is stopped (ff low) whenever the force is on,
+* so nothing fights it.
 xsample fsi ffi qbs vdd vss hvd_tspc
 xfn1 qbs stopb fn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static hold only
-xfn2 fn1 st fn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static hold only
-xfn3 fn2 stdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static hold only
+xfn2 fn1 stdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static hold only
 xfp1 fp1 sp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static hold only
-xfp2 qbs st fp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static hold only
-xfp3 qbs stdb fp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static hold only
+xfp2 qbs stdb fp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static hold only
 xsout qbs s vdd vss hvd_inv
 
 * previous sample and end of conversion, cleared while START is low
@@ -169,6 +173,8 @@ cw_cl cl vss 5f $ estimated wire load
 cw_clrb clrb vss 4f $ estimated wire load
 cw_fsi fsi vss 1f $ estimated wire load
 cw_ffi ffi vss 4f $ estimated wire load
+cw_ffd1 ffd1 vss 1f $ estimated wire load
+cw_ffd2 ffd2 vss 1f $ estimated wire load
 cw_std std vss 1f $ estimated wire load
 cw_stdb stdb vss 1f $ estimated wire load
 cw_s s vss 2f $ estimated wire load
