@@ -61,22 +61,25 @@ be built, the row names the stage that will add it, and the part stands in
      - medium
      - The search waits 32 clk_ref cycles (640 ns) before each window, and
        the reference start-up bench is loaded by the whole array.
-     - ``ref_startup`` with ``hv_core`` as its load. The ``settle`` bench
-       (an MSB step at ss_cold) is pending.
+     - ``ref_startup`` with ``hv_core`` as its load, and the ``settle``
+       bench (an MSB trim step, gate line within 0.1% of current by 640 ns)
+       at every corner.
    * - R6
      - Intervals near zero read 21 instead of 1, and STOP 0.5 ns before
        START reads 15 or 16.
      - high
      - A range flag at STOP presets the previous-sample state, and an
        order-error output (``err``) flags STOP before START.
-     - The ``edges`` bench (0.02, 0.05 and 1.0 ns, STOP first) is pending.
+     - The ``edges`` bench: codes at 0.02 and 0.05 ns, a sweep at 0.95, 1.0
+       and 1.05 ns, STOP 0.5 ns before START, at every corner.
    * - R7
      - A TSPC counter and eoc lose their state in about 1 us at 85 C.
      - medium
      - The counter uses static toggle flip-flops with preset, eoc is a
        static latch, and the TSPC flip-flops are held cleared while START is
        low.
-     - The ``edges`` bench's 10 us hold at ff_hot is pending.
+     - The ``edges`` bench: 10 us from clr release to START and 10 us of
+       hold after the rings stop, at every corner.
    * - R8
      - A synchronous 8-bit counter in the ring domain misses timing at the
        slow corner against a 1.3 ns first trial period.
@@ -105,12 +108,14 @@ be built, the row names the stage that will add it, and the part stands in
        flag at 1.03 ns and a sample change at 0.99 ns) the conversion ends
        at once with code 0 or 1 instead of 10.
      - high
-     - The range flag samples START delayed by about 0.5 ns at the STOP
+     - The range flag is START delayed by about 0.5 ns, taken at the STOP
        edge. Any delay from 0.2 to 0.8 ns is safe, because the first sample
-       is 1 over that whole range.
-     - Detector runs with stand-in ring waveforms, Tin swept near Ts/2 and
-       Ts. A fine Tin sweep on the whole circuit joins the ``edges`` bench
-       (pending).
+       is 1 over that whole range. The flag does not use START itself, which
+       failed for Tin of a few tens of ps (see the detector's failure notes),
+       and the ff path is delayed so that the first sample is 1 from Tin = 0.
+     - The ``edges`` bench at 0.95, 1.0, 1.05, 1.8 and 1.9 ns on the whole
+       circuit, and a scratch sweep from 0 to 1.9 ns with fixed trim codes
+       at the three corners (recorded in the detector's failure note).
    * - S2
      - Separate pfet starving devices large enough for matching hold 30 to
        60 fC of channel charge at zero Vds. That charge reaches a 45 to

@@ -25,36 +25,48 @@ The rings have no per-stage starving devices. All five stages of a ring pull dow
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `.ci/run` on a clean clone of commit 5720968 (29 minutes 47 seconds on 8 cores). They are copied from the `spec/table.md` that `signoff run` wrote, and every one is from the schematic with estimated wire loads, since no block is drawn yet. The verdict was `SIGNOFF OPEN`, with 20 of 28 rows met and the rest on the pending list.
 
-## Use
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| Conversion error, worst of four, typical | at most 2 LSB | 0.50 LSB | tt | met |
+| Conversion error, Tin = 0.25 ns | within 2 LSB | 0.50 LSB | ss_cold | met |
+| Conversion error, Tin = 0.75 ns | within 2 LSB | -0.50 LSB | tt | met |
+| Conversion error, Tin = 1.25 ns | within 2 LSB | -0.50 LSB | tt | met |
+| Conversion error, Tin = 1.85 ns | within 2 LSB | -0.50 LSB | tt | met |
+| Trimmed slow-ring period | 1.95 to 2.05 ns | 1.995 ns | tt | met |
+| Conversion power | at most 1.5 mW | 1.22 mW | tt | met |
+| Trimmed step | 93 to 107 ps | 97.8 ps | ff_hot | met (schematic, extracted core pending) |
+| Step sigma, 30 samples | at most 5 ps | 2.68 ps | tt | met (schematic, extracted core pending) |
+| Untrimmed step (stretch) | 85 to 115 ps | 70.1 ps | ff_hot | missed, gates nothing |
+| Reference settling after a 10 us ramp | at most 2 us | 0 us | tt | met |
+| Reference settling from the zero state | at most 2 us | 0.38 us | ss_cold | met |
+| Reference loop gain, peak | at most -1 dB | -9.18 dB | ss_cold | met |
+| INL (model) | at most 0.5 LSB | | | pending, model not built |
+| Model agreement | within 5% | | | pending, model not built |
+| Jitter (model, stretch) | at most 0.2 LSB | | | not measured, model not built |
+| Trim bench failures, cases, unknown outputs | 0, at least 32, 0 | | | pending, bench not built |
+| Trim logic slack (slow, fast) and route violations | at least 0 ns, 0 | | | pending, flow not built |
 
-Two commands do all the set-up on a fresh machine (they build a Python environment in `build/venv` and compile the trim logic):
+The project's own rows from the design review were met at all three corners in the same run.
 
-```
-make convert    # whole circuit at typical: supply ramp, real trim, four conversions
-make test       # the tests that CI runs
-```
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| Code at Tin = 0.02 and 0.05 ns | 0 or 1 | 1 | ss_cold |
+| Worst error, Tin of 0.02 to 1.9 ns | at most 2 LSB | 0.80 LSB | ss_cold |
+| err with STOP 0.5 ns before START | set | set | every corner |
+| err with START first | clear | clear | every corner |
+| Code and eoc after 10 us of hold | unchanged | unchanged | every corner |
+| Gate line settling after an MSB trim step | at most 640 ns | 291 ns | tt |
 
-`make convert` prints the trim code, the codes for 0.25, 0.75, 1.25 and 1.85 ns, their errors, the trimmed period and the power. The run folder is `build/signoff/hopvernier.sim.convert/spec/convert/tt`.
+The trim and the untrimmed period, from the step bench in the same run:
 
-## Tools
+| Corner | Trim code | Trimmed Ts (ns) | Step (ps) | Untrimmed Ts at code 16 (ns) |
+|---|---|---|---|---|
+| tt | 12 | 1.995 | 98.8 | 1.855 |
+| ss_cold | 28 | 1.996 | 101.5 | 2.423 |
+| ff_hot | 1 | 1.998 | 97.8 | 1.468 |
 
-The project needs `signoff`, the sign-off command of this flow, besides ngspice 45, Icarus Verilog and Python 3 with numpy, scipy and pytest (installed from PyPI by the Makefile). Every package named in the specification was served, so nothing stands in for one. Only a last line of `SIGNOFF PASS` from `signoff run signoff/hopvernier.toml` is signed off. While rows stand in `signoff/pending` the run ends `SIGNOFF OPEN`, and CI prints that list.
+The reference gives Iout = Iu (32 + code), a reach of 1.97 to 1 in current. The ring period goes as about I^-0.85, so the trim reaches 2.00 ns from an untrimmed Ts at code 16 of 1.42 to 2.52 ns, not the 1.33 to 2.63 ns of a ring whose period is exactly inverse to its current. The untrimmed spread of 1.47 to 2.42 ns lies inside that reach, with ff_hot one code from the end. The four corner crossings, run once outside CI on the step bench, are in `doc/crossings.md`.
 
-## Verification
-
-CI (`.ci/run`) builds the trim logic, runs the pytest tests and runs `signoff run` on every configuration in `signoff/`. The benches are plain ngspice decks in `benches/`. Figures of the whole-circuit decks are computed from their raw files by `hopvernier/measure.py`.
-
-| Bench | Simulates | Figures |
-|---|---|---|
-| convert | whole circuit from a supply ramp through the real trim to conversions at 0.25, 0.75, 1.25 and 1.85 ns | err_t*_lsb, worst_err_lsb, period_ns, power_mw, trim_code |
-| step | reference and core, trimmed by a search in `.control` with the nearest code picked, both rings running | step_ps, period_ns, untrimmed_ts_ns, untrimmed_step_ps |
-| ref_startup | reference loaded by the idle core, 10 us supply ramp, then a forced zero state | settle_us, zero_settle_us |
-| ref_loop | reference loop gain by Blackman's method, .ac | peak_gain_db |
-| edges | whole circuit at 0.02 to 1.9 ns, STOP before START, 10 us idle and 10 us hold | codes, order flag, held code |
-| settle | array gate line after an MSB trim step | settle_ns |
-
-The planted fault `tests/faults/equal_units.patch` gives the slow ring as many array units as the fast ring and must fail the step row.
-
-Design review findings and their coverage are in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`.
+At tt the whole circuit draws 1.22 mW while converting, measured in the convert bench from START to eoc. The reference draws 103 uA at the reset code in the ref_startup bench of the same run, of which 53 uA is its output into the array. A split of the rest between the core and the detector was not measured in the whole-circuit deck and is left for a later stage.
