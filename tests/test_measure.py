@@ -114,7 +114,7 @@ def test_missing_raw_fails(tmp_path):
 
 def test_cut_off_raw_fails():
     with pytest.raises(MeasureError, match="header promises"):
-        measure.read_raw(CASES / "cut_off.raw")
+        measure.read_raw(CASES / "cut_off_raw.txt")
 
 
 def test_text_that_is_no_raw_fails():
@@ -124,7 +124,7 @@ def test_text_that_is_no_raw_fails():
 
 def test_garbled_ascii_values_fail():
     with pytest.raises(MeasureError, match="garbled ASCII data"):
-        measure.read_raw(CASES / "garbled_values.raw")
+        measure.read_raw(CASES / "garbled_values_raw.txt")
 
 
 def test_missing_vector_fails(tmp_path):
