@@ -2,6 +2,8 @@
 .include hv_ring.spice
 
 * INPUT BUFFER
+* Small first stage to load the 50 ohm line lightly, second stage at twice
+* the width to drive the launch gate.
 .subckt hv_inbuf vdd vss a y
 xp1 ab a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1 ab a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -11,7 +13,9 @@ cw_ab ab vss 2f $ estimated wire load
 .ends
 
 * LAUNCH GATE
-* y = (a and b) or c, an AOI21 and an inverter sized for the ring's launch devices
+* y = (a and b) or c, an AOI21 and an inverter sized for the ring's launch devices.
+* Stack devices at twice the single ones so that each path has the drive of
+* one minimum inverter of four times the width.
 .subckt hv_ao21 vdd vss a b c y
 xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb m b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
