@@ -45,7 +45,7 @@ meas tran vafter find v(gate) at=4u
 * dv * 0.001 / (di/i) on the gate.
 let relstep = (iafter - ibefore) / iafter
 let dv = vafter - vbefore
-if (ibefore gt 1u) and (relstep gt 0.005) and (abs(dv) gt 1e-4)
+if (ibefore gt 1u) and (iafter gt 1u) and (vbefore gt 0) and (vafter gt 0) and (relstep gt 0.005) and (abs(dv) gt 1e-4)
   let tolerance = abs(dv) * 0.001 / relstep
   let outside = (abs(v(gate) - vafter) gt tolerance) * (time ge 2u)
   let last = vecmax(time * outside)

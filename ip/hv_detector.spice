@@ -100,12 +100,13 @@ xbclr2 clrb cl vdd vss hvd_inv widthn=0.84 widthp=1.68 $ clears six flip-flops a
 xbfs1 fs fsb vdd vss hvd_inv
 xbfs2 fsb fsi vdd vss hvd_inv
 
-* The ff path is made about 130 ps slower than the fs path. The fast ring's
-* first edge comes about 0.9 LSB early, because the launch latency is close
-* to one period of its own ring, so the extra delay puts the code near the
-* rounded interval and keeps Tin near zero clear of the wrap to code 31.
-xdff1 ff ffd1 vdd vss hvd_inv
-xdff2 ffd1 ffd2 vdd vss hvd_inv
+* The ff path is made about 150 ps slower than the fs path (224 against 75 ps
+* at tt). The fast ring's first edge comes about 65 ps early, because the
+* launch latency is close to one period of its own ring, so the extra delay
+* puts the code near the rounded interval and keeps Tin near zero clear of
+* the wrap to code 31.
+xdff1 ff ffd1 vdd vss hvd_inv $ minimum, adds delay only
+xdff2 ffd1 ffd2 vdd vss hvd_inv $ minimum, adds delay only
 xbff1 ffd2 ffb vdd vss hvd_inv
 xbff2 ffb ffi vdd vss hvd_inv widthn=1.68 widthp=3.36 $ clocks three flip-flops and the counter gate
 
