@@ -16,11 +16,11 @@ $(VENV)/.done: requirements.txt
 setup: $(VENV)/.done
 
 # TRIM LOGIC FOR NGSPICE
-build/rtl/hv_trim.vvp: rtl/hv_trim.sv
+build/rtl/hopvernier_trim.vvp: rtl/hopvernier_trim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-rtl: build/rtl/hv_trim.vvp
+rtl: build/rtl/hopvernier_trim.vvp
 
 # WHOLE-CIRCUIT CONVERSION AT TYPICAL
 convert: setup rtl

@@ -1,6 +1,6 @@
-hv_reference loop gain of the self-biased core
-.include ip/hv_reference.spice
-.include ip/hv_core.spice
+hopvernier_reference loop gain of the self-biased core
+.include ip/hopvernier_reference.spice
+.include ip/hopvernier_core.spice
 
 vdd vdd 0 {vdd}
 
@@ -11,9 +11,9 @@ rtrim2 0 trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 
-xref vdd 0 trim4 trim3 trim2 trim1 trim0 iref hv_reference
+xref vdd 0 trim4 trim3 trim2 trim1 trim0 iref hopvernier_reference
 rlo lo 0 100
-x_core vdd 0 iref lo lo lo lo fs ff hv_core
+x_core vdd 0 iref lo lo lo lo fs ff hopvernier_core
 
 * LOOP PROBE
 * Blackman's rule at the ng node: loop gain = 1 - Zdead / Zclosed. A test current

@@ -1,6 +1,6 @@
-hv_reference start-up from a supply ramp and from the zero-current state
-.include ip/hv_reference.spice
-.include ip/hv_core.spice
+hopvernier_reference start-up from a supply ramp and from the zero-current state
+.include ip/hopvernier_reference.spice
+.include ip/hopvernier_core.spice
 
 * SUPPLIES
 * The reference has its own supply source so that its current is read exactly.
@@ -18,10 +18,10 @@ rtrim0 0 trim0 1k
 
 * REFERENCE INTO THE IDLE CORE
 * rsense stands for the iref wire and reads the current, 48 mV at 48 uA.
-xref vddref 0 trim4 trim3 trim2 trim1 trim0 iref hv_reference
+xref vddref 0 trim4 trim3 trim2 trim1 trim0 iref hopvernier_reference
 rsense iref icore 1k
 rlo lo 0 100
-x_core vdd 0 icore lo lo lo lo fs ff hv_core
+x_core vdd 0 icore lo lo lo lo fs ff hopvernier_core
 
 * ZERO-STATE CLAMP
 * Asserted from 20 us to 22 us, it holds ng low and pg high.

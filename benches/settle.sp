@@ -1,6 +1,6 @@
 hopvernier array gate line after an MSB trim step
-.include ip/hv_reference.spice
-.include ip/hv_core.spice
+.include ip/hopvernier_reference.spice
+.include ip/hopvernier_core.spice
 
 vdd vdd 0 {vdd}
 
@@ -18,10 +18,10 @@ rtrim0 lsbsrc trim0 1k
 * REFERENCE INTO THE IDLE CORE
 * rsense stands for the iref wire and reads the current. The core side of it
 * is the array's gate line, because the master units are diodes.
-xref vdd 0 trim4 trim3 trim2 trim1 trim0 iref hv_reference
+xref vdd 0 trim4 trim3 trim2 trim1 trim0 iref hopvernier_reference
 rsense iref gate 1k
 rlo lo 0 100
-xcore vdd 0 gate lo lo lo lo fs ff hv_core
+xcore vdd 0 gate lo lo lo lo fs ff hopvernier_core
 
 .option reltol=1e-5
 

@@ -1,6 +1,6 @@
 hopvernier step: trimmed slow period and vernier step, both rings running
-.include ip/hv_reference.spice
-.include ip/hv_core.spice
+.include ip/hopvernier_reference.spice
+.include ip/hopvernier_core.spice
 
 .csparam vsupply={vdd}
 
@@ -21,7 +21,7 @@ rtrim2 t2 trim2 1k
 rtrim1 t1 trim1 1k
 rtrim0 t0 trim0 1k
 
-xref vdd 0 trim4 trim3 trim2 trim1 trim0 iref hv_reference
+xref vdd 0 trim4 trim3 trim2 trim1 trim0 iref hopvernier_reference
 
 * LAUNCH
 * start and stop rise together, so both rings run over the same window
@@ -34,7 +34,7 @@ rdone donesrc done 50
 vcal calsrc 0 0
 rcal calsrc cal 50
 
-xcore vdd 0 iref start stop cal done fs ff hv_core
+xcore vdd 0 iref start stop cal done fs ff hopvernier_core
 
 * DETECTOR INPUT STAND-IN
 * two minimum inverters on each output, as the detector's clock and data gates

@@ -22,7 +22,7 @@ a_out [d_cal d_done d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
 .model to_volts dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
 * No delay parameter here: with one, ngspice steps back behind the Icarus time
 * after a rejected step and the shim stops with a time reversal error.
-.model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hv_trim.vvp"]
+.model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hopvernier_trim.vvp"]
 
 * Kit buffers stand for the logic block's output drivers.
 xbuf_cal cal_logic 0 0 vlogic vlogic cal sky130_fd_sc_hd__buf_2

@@ -25,7 +25,7 @@ be built, the row names the stage that will add it, and the part stands in
      - high
      - A trial bit is kept while the count is at most N_keep, half a trim
        step above the count of an exact 2.00 ns ring through the launch
-       latency (a parameter of ``hv_trim``, 161 by default).
+       latency (a parameter of ``hopvernier_trim``, 161 by default).
      - ``convert.period_ns`` at every corner runs the real search. The
        self-checking ``trim_tb`` bench against an ideal nearest-code search
        is a later stage (pending).
@@ -61,7 +61,7 @@ be built, the row names the stage that will add it, and the part stands in
      - medium
      - The search waits 32 clk_ref cycles (640 ns) before each window, and
        the reference start-up bench is loaded by the whole array.
-     - ``ref_startup`` with ``hv_core`` as its load, and the ``settle``
+     - ``ref_startup`` with ``hopvernier_core`` as its load, and the ``settle``
        bench (an MSB trim step, gate line within 0.1% of current by 640 ns)
        at every corner.
    * - R6

@@ -1,4 +1,4 @@
-.subckt hv_reference vdd vss trim4 trim3 trim2 trim1 trim0 iref
+.subckt hopvernier_reference vdd vss trim4 trim3 trim2 trim1 trim0 iref
 
 * BETA MULTIPLIER
 * pair unit 10/1 sits in moderate inversion at about 3 uA, 8 units on the resistor side

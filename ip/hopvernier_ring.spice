@@ -1,4 +1,4 @@
-.subckt hv_ring vdd vss tail en vg out
+.subckt hopvernier_ring vdd vss tail en vg out
 * The five stages share one tail node that the ring's array units sink. Each
 * period draws a fixed charge from the tail, so the period follows the unit
 * current. Separate starving devices were not used because their stored

@@ -1,11 +1,11 @@
 * LOGIC CELLS
 
-.subckt hvd_inv a y vdd vss widthn=0.42 widthp=0.84 lengthn=0.15 lengthp=0.15
+.subckt det_inv a y vdd vss widthn=0.42 widthp=0.84 lengthn=0.15 lengthp=0.15
 xn y a vss vss sky130_fd_pr__nfet_01v8 w={widthn} l={lengthn} ad={0.29*widthn} as={0.29*widthn} pd={2*(widthn+0.29)} ps={2*(widthn+0.29)} $ minimum unless set
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={widthp} l={lengthp} ad={0.29*widthp} as={0.29*widthp} pd={2*(widthp+0.29)} ps={2*(widthp+0.29)} $ twice the nmos for mobility
 .ends
 
-.subckt hvd_nand2 a b y vdd vss
+.subckt det_nand2 a b y vdd vss
 xn1 y a x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series, doubled
 xn2 x b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series, doubled
 xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches nmos stack
@@ -13,7 +13,7 @@ xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 cw_x x vss 0.5f $ estimated wire load
 .ends
 
-.subckt hvd_nor2 a b y vdd vss
+.subckt det_nor2 a b y vdd vss
 xp1 x a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series, pmos mobility
 xp2 y b x vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series, pmos mobility
 xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -22,7 +22,7 @@ cw_x x vss 0.5f $ estimated wire load
 .ends
 
 * transmission gate, on while en is high
-.subckt hvd_tg a y en enb vdd vss
+.subckt det_tg a y en enb vdd vss
 xn a en y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xp a enb y vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 .ends
@@ -32,7 +32,7 @@ xp a enb y vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 * Rising-edge TSPC, output inverted at qb. The stage 2 pull-down is made
 * twice the stage 3 pull-down so that n2 falls before the stage 3 stack
 * can pull qb down, which keeps the output glitch small when qb stays high.
-.subckt hvd_tspc d clk qb vdd vss
+.subckt det_tspc d clk qb vdd vss
 xp1 a d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two pmos in series
 xp2 n1 clk a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two pmos in series
 xn1 n1 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -47,9 +47,9 @@ cw_n2 n2 vss 1f $ estimated wire load
 cw_qb qb vss 1f $ estimated wire load
 .ends
 
-* As hvd_tspc, held with qb high (output 0) while rstn is low. The series
+* As det_tspc, held with qb high (output 0) while rstn is low. The series
 * device opens the pull-down so the reset never fights a running clock.
-.subckt hvd_tspcr d clk rstn qb vdd vss
+.subckt det_tspcr d clk rstn qb vdd vss
 xp1 a d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two pmos in series
 xp2 n1 clk a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two pmos in series
 xn1 n1 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -69,16 +69,16 @@ cw_qb qb vss 1f $ estimated wire load
 * STATIC FLIP-FLOP
 
 * Rising-edge master-slave flip-flop with clear (q low while rst is high)
-.subckt hvd_dffr d clk rst rstb q qb vdd vss
-xclkb clk clkb vdd vss hvd_inv
-xtg1 d m clkb clk vdd vss hvd_tg
-xmaster m rstb mb vdd vss hvd_nand2
-xmfb mb mf vdd vss hvd_inv
-xtg2 mf m clk clkb vdd vss hvd_tg
-xtg3 mb s clk clkb vdd vss hvd_tg
-xslave s rst q vdd vss hvd_nor2
-xsfb q qb vdd vss hvd_inv
-xtg4 qb s clkb clk vdd vss hvd_tg
+.subckt det_dffr d clk rst rstb q qb vdd vss
+xclkb clk clkb vdd vss det_inv
+xtg1 d m clkb clk vdd vss det_tg
+xmaster m rstb mb vdd vss det_nand2
+xmfb mb mf vdd vss det_inv
+xtg2 mf m clk clkb vdd vss det_tg
+xtg3 mb s clk clkb vdd vss det_tg
+xslave s rst q vdd vss det_nor2
+xsfb q qb vdd vss det_inv
+xtg4 qb s clkb clk vdd vss det_tg
 cw_clkb clkb vss 1f $ estimated wire load
 cw_m m vss 1f $ estimated wire load
 cw_mb mb vss 1f $ estimated wire load
@@ -88,36 +88,36 @@ cw_q q vss 1f $ estimated wire load
 
 * DETECTOR
 
-.subckt hv_detector vdd vss clr start stop fs ff code4 code3 code2 code1 code0 eoc err
+.subckt hopvernier_detector vdd vss clr start stop fs ff code4 code3 code2 code1 code0 eoc err
 
 * input buffers
-xbstart1 start startb vdd vss hvd_inv
-xbstart2 startb st vdd vss hvd_inv
-xbstop1 stop stopb vdd vss hvd_inv
-xbstop2 stopb sp vdd vss hvd_inv
-xbclr1 clr clrb vdd vss hvd_inv
-xbclr2 clrb cl vdd vss hvd_inv widthn=0.84 widthp=1.68 $ clears six flip-flops and the eoc latch
-xbfs1 fs fsb vdd vss hvd_inv
-xbfs2 fsb fsi vdd vss hvd_inv
+xbstart1 start startb vdd vss det_inv
+xbstart2 startb st vdd vss det_inv
+xbstop1 stop stopb vdd vss det_inv
+xbstop2 stopb sp vdd vss det_inv
+xbclr1 clr clrb vdd vss det_inv
+xbclr2 clrb cl vdd vss det_inv widthn=0.84 widthp=1.68 $ clears six flip-flops and the eoc latch
+xbfs1 fs fsb vdd vss det_inv
+xbfs2 fsb fsi vdd vss det_inv
 
 * The ff path is made about 150 ps slower than the fs path (224 against 75 ps
 * at tt). The fast ring's first edge comes about 65 ps early, because the
 * launch latency is close to one period of its own ring, so the extra delay
 * puts the code near the rounded interval and keeps Tin near zero clear of
 * the wrap to code 31.
-xdff1 ff ffd1 vdd vss hvd_inv $ minimum, adds delay only
-xdff2 ffd1 ffd2 vdd vss hvd_inv $ minimum, adds delay only
-xbff1 ffd2 ffb vdd vss hvd_inv
-xbff2 ffb ffi vdd vss hvd_inv widthn=1.68 widthp=3.36 $ clocks three flip-flops and the counter gate
+xdff1 ff ffd1 vdd vss det_inv $ minimum, adds delay only
+xdff2 ffd1 ffd2 vdd vss det_inv $ minimum, adds delay only
+xbff1 ffd2 ffb vdd vss det_inv
+xbff2 ffb ffi vdd vss det_inv widthn=1.68 widthp=3.36 $ clocks three flip-flops and the counter gate
 
 * START delayed for the range flag
 * Long channels set the delay (0.35 to 0.72 ns over the corners), and any
 * value from 0.2 to 0.8 ns is accepted.
-xdly1 st d1 vdd vss hvd_inv widthn=0.42 widthp=0.42 lengthn=0.4 lengthp=0.2
-xdly2 d1 d2 vdd vss hvd_inv widthn=0.42 widthp=0.42 lengthn=0.4 lengthp=0.2
-xdly3 d2 d3 vdd vss hvd_inv widthn=0.42 widthp=0.42 lengthn=0.4 lengthp=0.2
-xdly4 d3 std vdd vss hvd_inv widthn=0.42 widthp=0.42 lengthn=0.4 lengthp=0.2
-xdly5 std stdb vdd vss hvd_inv
+xdly1 st d1 vdd vss det_inv widthn=0.42 widthp=0.42 lengthn=0.4 lengthp=0.2
+xdly2 d1 d2 vdd vss det_inv widthn=0.42 widthp=0.42 lengthn=0.4 lengthp=0.2
+xdly3 d2 d3 vdd vss det_inv widthn=0.42 widthp=0.42 lengthn=0.4 lengthp=0.2
+xdly4 d3 std vdd vss det_inv widthn=0.42 widthp=0.42 lengthn=0.4 lengthp=0.2
+xdly5 std stdb vdd vss det_inv
 
 * sample flip-flop
 * While STOP is low its output is forced to the range flag, 1 while START
@@ -126,46 +126,46 @@ xdly5 std stdb vdd vss hvd_inv
 * because a flag that needs START high before STOP cannot set for Tin of a
 * few tens of ps. The fast ring is stopped (ff low) whenever the force is on,
 * so nothing fights it.
-xsample fsi ffi qbs vdd vss hvd_tspc
+xsample fsi ffi qbs vdd vss det_tspc
 xfn1 qbs stopb fn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static hold only
 xfn2 fn1 stdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static hold only
 xfp1 fp1 sp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static hold only
 xfp2 qbs stdb fp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static hold only
-xsout qbs s vdd vss hvd_inv
+xsout qbs s vdd vss det_inv
 
 * previous sample and end of conversion, cleared while START is low
-xprev s ffi st qbp vdd vss hvd_tspcr
-xdet qbp s det vdd vss hvd_nor2
-xend det ffi st qbe vdd vss hvd_tspcr
-xeout qbe e vdd vss hvd_inv widthn=0.84 widthp=0.84 $ low threshold rejects the TSPC output glitch
+xprev s ffi st qbp vdd vss det_tspcr
+xdet qbp s det vdd vss det_nor2
+xend det ffi st qbe vdd vss det_tspcr
+xeout qbe e vdd vss det_inv widthn=0.84 widthp=0.84 $ low threshold rejects the TSPC output glitch
 
 * eoc latch
-xeoc1 e eocn eocb vdd vss hvd_nor2
-xeoc2 cl eocb eocn vdd vss hvd_nor2
-xeocout eocb eoc vdd vss hvd_inv
+xeoc1 e eocn eocb vdd vss det_nor2
+xeoc2 cl eocb eocn vdd vss det_nor2
+xeocout eocb eoc vdd vss det_inv
 
 * counter clock
 * Falling ff edges are counted, so eoc must be set within the ff high time
 * after the edge that raises it (0.47 ns at ss_cold against 0.95 ns).
-xcgate ffi eocn cnt vdd vss hvd_nor2
+xcgate ffi eocn cnt vdd vss det_nor2
 
 * counter, cleared to 30 so that the fixed two extra counts wrap to zero
 * Bits 1 to 4 are stored inverted (cleared means 1), and each stage is
 * clocked on the rising edge of the inverse of the bit below.
-xbit0 qb0 cnt cl clrb q0 qb0 vdd vss hvd_dffr
-xbit1 qb1 qb0 cl clrb q1 qb1 vdd vss hvd_dffr
-xbit2 qb2 q1 cl clrb q2 qb2 vdd vss hvd_dffr
-xbit3 qb3 q2 cl clrb q3 qb3 vdd vss hvd_dffr
-xbit4 qb4 q3 cl clrb q4 qb4 vdd vss hvd_dffr
-xout0 qb0 code0 vdd vss hvd_inv
-xout1 q1 code1 vdd vss hvd_inv
-xout2 q2 code2 vdd vss hvd_inv
-xout3 q3 code3 vdd vss hvd_inv
-xout4 q4 code4 vdd vss hvd_inv
+xbit0 qb0 cnt cl clrb q0 qb0 vdd vss det_dffr
+xbit1 qb1 qb0 cl clrb q1 qb1 vdd vss det_dffr
+xbit2 qb2 q1 cl clrb q2 qb2 vdd vss det_dffr
+xbit3 qb3 q2 cl clrb q3 qb3 vdd vss det_dffr
+xbit4 qb4 q3 cl clrb q4 qb4 vdd vss det_dffr
+xout0 qb0 code0 vdd vss det_inv
+xout1 q1 code1 vdd vss det_inv
+xout2 q2 code2 vdd vss det_inv
+xout3 q3 code3 vdd vss det_inv
+xout4 q4 code4 vdd vss det_inv
 
 * order error, START sampled at the STOP edge
-xorder startb sp cl clrb qerr qberr vdd vss hvd_dffr
-xerrout qberr err vdd vss hvd_inv
+xorder startb sp cl clrb qerr qberr vdd vss det_dffr
+xerrout qberr err vdd vss det_inv
 
 * estimated wire loads
 cw_st st vss 3f $ estimated wire load

@@ -1,7 +1,7 @@
 // Start-up trim of the slow-ring period by a successive-approximation search.
 `timescale 1ns / 1ps
 
-module hv_trim #(
+module hopvernier_trim #(
     parameter int N_KEEP = 161  // kept while the window count is at most this
 ) (
     input  logic       clk_ref,

@@ -4,10 +4,10 @@ hopvernier is a trimmed-bias, start-gated vernier time-to-digital core on SKY130
 
 ```
                          trim[4:0]
- clk_ref, rst_n --> [hv_trim, SV] <-------------- fs (trim count) ------+
+ clk_ref, rst_n --> [hopvernier_trim, SV] <-------------- fs (trim count) ------+
                          | cal, done                                    |
- vdd --> [hv_reference]  |  --iref--> [hv_core                          |
-          beta multiplier|             mirror array --32 u--> slow ring --fs--+--> [hv_detector] --> code[4:0], eoc, err
+ vdd --> [hopvernier_reference]  |  --iref--> [hopvernier_core                          |
+          beta multiplier|             mirror array --32 u--> slow ring --fs--+--> [hopvernier_detector] --> code[4:0], eoc, err
           + CTAT leg,    +-----------> launch gates --34 u--> fast ring --ff--+         ^
           start-up,        start ---> (start AND done) OR cal                           clr, start, stop
           5-bit trim DAC   stop  ---> (stop AND done) OR 0
@@ -15,10 +15,10 @@ hopvernier is a trimmed-bias, start-gated vernier time-to-digital core on SKY130
 
 | Block | File | Contents |
 |---|---|---|
-| hv_reference | `ip/hv_reference.spice` | beta multiplier on res_high_po with a CTAT leg, start-up, Iout = Iu (32 + code) |
-| hv_core | `ip/hv_core.spice`, `ip/hv_mirror_array.spice`, `ip/hv_ring.spice` | cascode mirror array (8 masters, 32 slow units, 34 fast units, dummies), two identical tail-fed rings, AO21 launch gates, buffers |
-| hv_detector | `ip/hv_detector.spice` | three TSPC flip-flops, range flag, order flag, static eoc latch, 5-bit static counter with preset |
-| hv_trim | `rtl/hv_trim.sv` | successive-approximation trim search, run in ngspice through d_cosim and Icarus |
+| hopvernier_reference | `ip/hopvernier_reference.spice` | beta multiplier on res_high_po with a CTAT leg, start-up, Iout = Iu (32 + code) |
+| hopvernier_core | `ip/hopvernier_core.spice`, `ip/hopvernier_mirror_array.spice`, `ip/hopvernier_ring.spice` | cascode mirror array (8 masters, 32 slow units, 34 fast units, dummies), two identical tail-fed rings, AO21 launch gates, buffers |
+| hopvernier_detector | `ip/hopvernier_detector.spice` | three TSPC flip-flops, range flag, order flag, static eoc latch, 5-bit static counter with preset |
+| hopvernier_trim | `rtl/hopvernier_trim.sv` | successive-approximation trim search, run in ngspice through d_cosim and Icarus |
 | hopvernier | `ip/hopvernier.spice` | top level, included by the benches |
 
 The rings have no per-stage starving devices. All five stages of a ring pull down into one tail node that its array units sink directly, because separate starving devices large enough for matching dump their channel charge into the ring nodes (see `doc/failures/core-starving-charge-dump.md`). The period then goes as about I^-0.85, so the units are split 32 to 34 instead of 19 to 20.

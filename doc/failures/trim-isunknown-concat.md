@@ -2,7 +2,7 @@
 
 ## Symptom
 
-A reset check of hv_trim reported unknown outputs although cal, done and trim printed as 0, 0 and 10000 at the same time step.
+A reset check of hopvernier_trim reported unknown outputs although cal, done and trim printed as 0, 0 and 10000 at the same time step.
 
 ## Cause
 
@@ -10,4 +10,4 @@ In Icarus Verilog 13, $isunknown({a, b}) returned 1 for a concatenation of a 1-b
 
 ## Fix
 
-Reset checks use the reduction form `(^{cal, done, trim}) === 1'bx`, which gives the right answer, or test each output separately. Note also that a reset held low from time zero produces no negedge, so the asynchronous reset of hv_trim takes effect at the first clk_ref edge and the outputs must be checked after it.
+Reset checks use the reduction form `(^{cal, done, trim}) === 1'bx`, which gives the right answer, or test each output separately. Note also that a reset held low from time zero produces no negedge, so the asynchronous reset of hopvernier_trim takes effect at the first clk_ref edge and the outputs must be checked after it.
