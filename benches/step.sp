@@ -33,8 +33,13 @@ vdone donesrc 0 {vdd}
 rdone donesrc done 50
 vcal calsrc 0 0
 rcal calsrc cal 50
+* clr pulses once to reset the launch latches, whose keepers have two states
+vclear clrsrc 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
+rclear clrsrc clr 50
+veoc eocsrc 0 0
+reoc eocsrc eoc 50
 
-xcore vdd 0 iref start stop cal done fs ff hopvernier_core
+xcore vdd 0 iref start stop clr eoc cal done startl stopl fs ff fsd ffd hopvernier_core
 
 * DETECTOR INPUT STAND-IN
 * two minimum inverters on each output, as the detector's clock and data gates

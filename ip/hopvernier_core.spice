@@ -3,13 +3,35 @@
 
 * INPUT BUFFER
 * Small first stage to load the 50 ohm line lightly, second stage at twice
-* the width to drive the launch gate.
+* the width to drive the launch latch.
 .subckt hopvernier_inbuf vdd vss a y
 xp1 ab a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1 ab a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2 y ab vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn2 y ab vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cw_ab ab vss 2f $ estimated wire load
+.ends
+
+* LAUNCH LATCH
+* Set by the rising edge of clk, cleared while rst is high. The master node m
+* is armed while clk is low, and the slave's nfet stack pulls qb down on the
+* edge, so the set delay is one stack and one inverter. Both nodes have weak
+* long-channel keepers that the drive devices overcome, which keeps the state
+* static through a 10 us hold.
+.subckt hopvernier_latch vdd vss clk rst rstb q
+xmp1 mp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arms m while clk is low
+xmp2 m rst mp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn1 m rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkp mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkn mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfp m mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xmfn m mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xsn1 qb clk sx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the launch delay
+xsn2 sx m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the launch delay
+xsp1 qb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqp q qb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the launch gate and the detector
+xqn q qb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xkn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 .ends
 
 * LAUNCH GATE
@@ -25,37 +47,43 @@ xnb k b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 xnc yb c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpo y yb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives about 50 fF of launch gates
 xno y yb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cw_yb yb vss 2f $ estimated wire load
-cw_y y vss 5f $ estimated wire load
 .ends
 
-.subckt hopvernier_core vdd vss iref start stop cal done fs ff
+.subckt hopvernier_core vdd vss iref start stop clr eoc cal done startl stopl fs ff fsd ffd
 * INPUTS
 xbstart vdd vss start start_b hopvernier_inbuf
 xbstop vdd vss stop stop_b hopvernier_inbuf
 xbcal vdd vss cal cal_b hopvernier_inbuf
 xbdone vdd vss done done_b hopvernier_inbuf
+xbclr vdd vss clr clr_b hopvernier_inbuf
+xbeoc vdd vss eoc eoc_b hopvernier_inbuf
+
+* LATCH CLEAR
+* clr or eoc, shared by both latches so that they release together
+xrp1 rx clr_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+xrp2 rstb eoc_b rx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+xrn1 rstb clr_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrn2 rstb eoc_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrip rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrin rst rstb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LAUNCH
-* The fast gate is the slow gate with its OR input grounded, so START and STOP
-* see the same delay.
-xls vdd vss start_b done_b cal_b en_s hopvernier_ao21
-xlf vdd vss stop_b done_b vss en_f hopvernier_ao21
+* The two paths are the same cells. The fast gate has its OR input grounded,
+* and cal stays outside the latch so that the trim runs while clr is high.
+xlatch_s vdd vss start_b rst rstb startl hopvernier_latch
+xlatch_f vdd vss stop_b rst rstb stopl hopvernier_latch
+xls vdd vss startl done_b cal_b en_s hopvernier_ao21
+xlf vdd vss stopl done_b vss en_f hopvernier_ao21
 
 * CASCODE BIAS
 xpb bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpc vc bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc vc vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ puts the unit's bottom device about 0.3 V above Vdsat
+xnc vc vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MIRROR ARRAY
 xarray vss iref vc bias tail_s tail_f hopvernier_mirror_array
 
 * RINGS
-xrs vdd vss tail_s en_s iref fs hopvernier_ring
-xrf vdd vss tail_f en_f iref ff hopvernier_ring
-
-cw_bias bias vss 2f $ estimated wire load
-cw_en_s en_s vss 10f $ estimated wire load
-cw_en_f en_f vss 10f $ estimated wire load
-cw_done_b done_b vss 10f $ estimated wire load
+xrs vdd vss tail_s en_s iref fs fsd hopvernier_ring
+xrf vdd vss tail_f en_f iref ff ffd hopvernier_ring
 .ends

@@ -108,8 +108,4 @@ xd10 vss vss vss vss hopvernier_unit
 xd11 vss vss vss vss hopvernier_unit
 xd12 vss vss vss vss hopvernier_unit
 
-cw_iref iref vss 200f $ estimated wire load, gate line across the array
-cw_vc vc vss 100f $ estimated wire load
-cw_slow slow vss 30f $ estimated wire load
-cw_fast fast vss 30f $ estimated wire load
 .ends

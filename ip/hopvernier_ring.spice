@@ -1,4 +1,4 @@
-.subckt hopvernier_ring vdd vss tail en vg out
+.subckt hopvernier_ring vdd vss tail en vg out late
 * The five stages share one tail node that the ring's array units sink. Each
 * period draws a fixed charge from the tail, so the period follows the unit
 * current. Separate starving devices were not used because their stored
@@ -27,7 +27,7 @@ xn5 n5 n4 tail vss sky130_fd_pr__nfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 
 xk1 k1 en vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58
 xk2 tail tail k1 vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58
 
-* OUTPUT BUFFER
+* OUTPUT BUFFERS
 * n5 swings from the tail to vdd, so the first stage is a pull-up against a
 * sink biased from the array gate line. Its rising edge follows n5 falling.
 xbp o1 n5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ must beat the sink at the smallest tail swing
@@ -37,12 +37,13 @@ xin2 o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 xip3 out o2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin3 out o2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-cw_n1 n1 vss 3f $ estimated wire load
-cw_n2 n2 vss 3f $ estimated wire load
-cw_n3 n3 vss 3f $ estimated wire load
-cw_n4 n4 vss 3f $ estimated wire load
-cw_n5 n5 vss 3f $ estimated wire load
-cw_tail tail vss 10f $ estimated wire load
-cw_o1 o1 vss 2f $ estimated wire load
-cw_out out vss 3f $ estimated wire load
+* The same buffer on n2, whose falling edge comes two stages (a fifth of the
+* period) after that of n5. The detector takes its deliberate ff delay from
+* here, so the delay follows the trimmed period rather than the process.
+xlp l1 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xbp
+xln l1 vg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xbn
+xlp2 l2 l1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xln2 l2 l1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlp3 late l2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xln3 late l2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
