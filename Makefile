@@ -3,7 +3,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/hopvernier.toml
 
-.PHONY: all setup rtl convert test signoff clean
+.PHONY: all setup rtl layout convert test signoff clean
 
 all: rtl
 
@@ -21,6 +21,15 @@ build/rtl/hopvernier_trim.vvp: rtl/hopvernier_trim.sv
 	iverilog -g2012 -o $@ $^
 
 rtl: build/rtl/hopvernier_trim.vvp
+
+# DRAWN CORE
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/hopvernier_core.gds: layout/hopvernier_core.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hopvernier_core.tcl </dev/null
+
+layout: build/layout/hopvernier_core.gds
 
 # WHOLE-CIRCUIT CONVERSION AT TYPICAL
 convert: setup rtl

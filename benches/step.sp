@@ -24,15 +24,17 @@ rtrim0 t0 trim0 1k
 xref vdd 0 trim4 trim3 trim2 trim1 trim0 iref hopvernier_reference
 
 * LAUNCH
-* start and stop rise together, so both rings run over the same window
-vstart startsrc 0 pulse(0 {vdd} 1n 100p 100p 1u 2u)
-rstart startsrc start 50
-vstop stopsrc 0 pulse(0 {vdd} 1n 100p 100p 1u 2u)
+* cal launches the slow ring as the trim logic does, and STOP launches the
+* fast ring through its latch at the same moment, so every trial gives the
+* latency the trim counter sees and both periods.
+vcal calsrc 0 pulse(0 {vdd} 3n 100p 100p 1u 2u)
+rcal calsrc cal 50
+vstop stopsrc 0 pulse(0 {vdd} 3n 100p 100p 1u 2u)
 rstop stopsrc stop 50
+vstart startsrc 0 0
+rstart startsrc start 50
 vdone donesrc 0 {vdd}
 rdone donesrc done 50
-vcal calsrc 0 0
-rcal calsrc cal 50
 * clr pulses once to reset the launch latches, whose keepers have two states
 vclear clrsrc 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 rclear clrsrc clr 50
@@ -54,37 +56,42 @@ xff2n ffl2 ff 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 cwfs fs 0 10f
 cwff ff 0 10f
 
+* late taps, one minimum inverter each
+xfsdp fsdl fsd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfsdn fsdl fsd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xffdp ffdl ffd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xffdn ffdl ffd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cwfsd fsd 0 10f
+cwffd ffd 0 10f
+
+.option reltol=1e-4
+
 .control
-save v(fs) v(ff)
+save v(fs) v(ff) v(cal)
 let vhalf = vsupply/2
-let target = 2e-9
-let tsmap = vector(33)*0 - 1
-let tfmap = vector(33)*0 - 1
+let window = 320e-9
+let nkeep = 161
+let tsmap = vector(32)*0 - 1
+let tfmap = vector(32)*0 - 1
+let latency = vector(32)*0 - 1
 let failures = 0
 
-* SEARCH
-* Ts falls as the code rises. A trial bit is kept while Ts stays at or above
-* 2.00 ns, then the code and the next one up are compared.
+* SAR SEARCH
+* The trim logic's rule: MSB first from 10000, a trial bit is kept while the
+* count of fs rises in the 16-cycle window, floor((window - latency)/Ts) + 1,
+* is at most N_KEEP of hopvernier_trim. The final code is measured too,
+* because it may be one that no trial ran (code 0).
 let code = 0
 let weight = 16
 let pass = 0
-while pass < 7
+while pass < 6
   if pass < 5
     let trial = code + weight
   else
-    let trial = code + pass - 5
+    let trial = code
   end
-  let simulate = 1
-  if trial > 31
-    let simulate = 0
-  end
-  if simulate > 0
-    let measured = tsmap[trial]
-    if measured > 0
-      let simulate = 0
-    end
-  end
-  if simulate > 0
+  let measured = tsmap[trial]
+  if measured < 0
     let b4 = floor(trial/16)
     let rest = trial - 16*b4
     let b3 = floor(rest/8)
@@ -103,26 +110,31 @@ while pass < 7
     alter vtrim2 dc = $&v2
     alter vtrim1 dc = $&v1
     alter vtrim0 dc = $&v0
-    tran 10p 30n
+    tran 10p 18n
 
-    * PERIODS
-    * rises 3 to 7 skip the launch cycle and stay inside 30 ns for Ts up to 3.5 ns
-    let slowspan = 0
-    let fastspan = 0
-    meas tran slowspan trig v(fs) val=$&vhalf rise=3 targ v(fs) val=$&vhalf rise=7
-    meas tran fastspan trig v(ff) val=$&vhalf rise=3 targ v(ff) val=$&vhalf rise=7
-    let tsmap[trial] = slowspan/4
-    let tfmap[trial] = fastspan/4
-    if slowspan <= 0
+    * two periods of each ring after the launch cycle, and the latency
+    let slowspan = -1
+    let fastspan = -1
+    let first = -1
+    meas tran slowspan trig v(fs) val=$&vhalf rise=2 targ v(fs) val=$&vhalf rise=4
+    meas tran fastspan trig v(ff) val=$&vhalf rise=2 targ v(ff) val=$&vhalf rise=4
+    meas tran first trig v(cal) val=$&vhalf rise=1 targ v(fs) val=$&vhalf rise=1
+    if (slowspan > 0) and (fastspan > 0) and (first > 0)
+      let tsmap[trial] = slowspan/2
+      let tfmap[trial] = fastspan/2
+      let latency[trial] = first
+    else
       let failures = failures + 1
-    end
-    if fastspan <= 0
-      let failures = failures + 1
+      let tsmap[trial] = 1
+      let tfmap[trial] = 1
+      let latency[trial] = window
     end
   end
   if pass < 5
-    let measured = tsmap[trial]
-    if measured >= target
+    let slow = tsmap[trial]
+    let lag = latency[trial]
+    let count = floor((window - lag)/slow) + 1
+    if count <= nkeep
       let code = trial
     end
     let weight = weight/2
@@ -130,40 +142,26 @@ while pass < 7
   let pass = pass + 1
 end
 
-* NEAREST CODE
-let final = code
-let tslow = tsmap[code]
-let offset = abs(tslow - target)
-if code < 31
-  let tsup = tsmap[code + 1]
-  if abs(tsup - target) < offset
-    let final = code + 1
-  end
-end
-let period = tsmap[final]
-let fast = tfmap[final]
-let untrimmed_slow = tsmap[16]
-let untrimmed_fast = tfmap[16]
-if period <= 0
-  let failures = failures + 1
-end
-if fast <= 0
-  let failures = failures + 1
-end
-
 * FIGURES
+let period = tsmap[code]
+let fast = tfmap[code]
+let lag = latency[code]
+let count = floor((window - lag)/period) + 1
 if failures = 0
   let period_ns = period*1e9
   let step_ps = (period - fast)*1e12
-  let untrimmed_ts_ns = untrimmed_slow*1e9
-  let untrimmed_step_ps = (untrimmed_slow - untrimmed_fast)*1e12
-  echo "trim_code = $&final"
+  let latency_ns = lag*1e9
+  let untrimmed_ts_ns = tsmap[16]*1e9
+  let untrimmed_step_ps = (tsmap[16] - tfmap[16])*1e12
+  echo "trim_code = $&code"
+  echo "trim_count = $&count"
   echo "period_ns = $&period_ns"
   echo "step_ps = $&step_ps"
+  echo "latency_ns = $&latency_ns"
   echo "untrimmed_ts_ns = $&untrimmed_ts_ns"
   echo "untrimmed_step_ps = $&untrimmed_step_ps"
 else
-  echo "step bench: $&failures period measurements failed, no figures printed"
+  echo "step bench: $&failures trials without two periods of each ring, no figures printed"
 end
 .endc
 
