@@ -3,7 +3,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/hopvernier.toml
 
-.PHONY: all setup rtl layout convert test signoff clean
+.PHONY: all setup rtl layout convert convert-mismatch trim-start-held headroom test signoff clean
 
 all: rtl
 
@@ -34,6 +34,39 @@ layout: build/layout/hopvernier_core.gds
 # WHOLE-CIRCUIT CONVERSION AT TYPICAL
 convert: setup rtl
 	signoff sim $(CONFIG) convert --corner tt
+
+# RECORDED RUNS OUTSIDE CI
+# Each writes what signoff sim printed, failures too, into doc/.
+convert-mismatch: setup rtl layout
+	mkdir -p build/records
+	-signoff sim $(CONFIG) convert --corner tt --samples 5 --out build/records/convert_mismatch \
+		> build/records/convert_mismatch.log 2>&1
+	{ echo '# Whole-circuit conversion with mismatch'; echo; \
+	  echo 'Written by `make convert-mismatch`: the convert bench at tt with 5 fixed-seed mismatch samples.'; \
+	  echo; echo '```'; cat build/records/convert_mismatch.log; echo '```'; } > doc/convert-mismatch.md
+
+trim-start-held: setup rtl layout
+	mkdir -p build/records
+	signoff sim $(CONFIG) convert --corner tt --samples 0 --out build/records/start_pulsing \
+		> build/records/start_pulsing.log 2>&1 & \
+	signoff sim $(CONFIG) convert --corner tt --samples 0 --at start_held=1 --out build/records/start_held \
+		> build/records/start_held.log 2>&1; \
+	wait
+	{ echo '# START during the trim'; echo; \
+	  echo 'Written by `make trim-start-held`: the convert bench at tt, once with START pulsing ten times during the trim (as in CI) and once with START held high from the end of the supply ramp to the first conversion.'; \
+	  echo; echo '## START pulsing'; echo; echo '```'; cat build/records/start_pulsing.log; echo '```'; \
+	  echo; echo '## START held high'; echo; echo '```'; cat build/records/start_held.log; echo '```'; } > doc/trim-start-held.md
+
+headroom: setup
+	mkdir -p build/records
+	signoff sim benches/headroom.toml headroom --corner ss_cold --schematic --out build/records/headroom \
+		> build/records/headroom.log 2>&1
+	{ echo '# Headroom at ss_cold'; echo; \
+	  echo 'Written by `make headroom` from benches/headroom.sp on the schematic at ss_cold (ss, 1.62 V, -40 C), both rings running at trim code 24. Each row is the least Vds over 20 ns of running and the least Vds - Vdsat over the same window, in volts.'; \
+	  echo; echo '| Device | Least Vds (V) | Least Vds - Vdsat (V) |'; echo '|---|---|---|'; \
+	  grep '^headroom ' build/records/headroom/spec/headroom/ss_cold/run.log | awk '{ printf "| %s | %.3f | %.3f |\n", $$2, $$3, $$4 }'; \
+	  echo; echo 'The cascode devices (xc of each unit, xmpc1 and the like) do not set a current, and are listed for their own saturation only.'; \
+	} > doc/headroom.md
 
 test: setup rtl
 	$(VPY) -m pytest -q tests

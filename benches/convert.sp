@@ -11,6 +11,8 @@ hopvernier whole circuit: supply ramp, start-up trim, four conversions
 .param t_launch = 30n
 .param t_release = 90n
 .param t_edge = 100p
+.param t_trial = 500n
+.param t_wide = 20n
 .param tin1 = 0.25n
 .param tin2 = 0.75n
 .param tin3 = 1.25n
@@ -21,7 +23,23 @@ hopvernier whole circuit: supply ramp, start-up trim, four conversions
 .param s2 = {t_first + t_slot}
 .param s3 = {t_first + 2*t_slot}
 .param s4 = {t_first + 3*t_slot}
-vstart start_source 0 pwl(0 0
+* START pulses ten times during the trim, with done low and clr high, and
+* must leave the search alone. With start_held = 1 (make trim-start-held) it
+* is held high from the end of the ramp until the first conversion instead.
+.param start_held = 0
+.param start_idle = {start_held*vdd}
+vstart start_source 0 pwl(0 0 {t_ramp} {start_idle}
++ {t_reset+1*t_trial} {start_idle} {t_reset+1*t_trial+t_edge} {vdd} {t_reset+1*t_trial+t_wide} {vdd} {t_reset+1*t_trial+t_wide+t_edge} {start_idle}
++ {t_reset+2*t_trial} {start_idle} {t_reset+2*t_trial+t_edge} {vdd} {t_reset+2*t_trial+t_wide} {vdd} {t_reset+2*t_trial+t_wide+t_edge} {start_idle}
++ {t_reset+3*t_trial} {start_idle} {t_reset+3*t_trial+t_edge} {vdd} {t_reset+3*t_trial+t_wide} {vdd} {t_reset+3*t_trial+t_wide+t_edge} {start_idle}
++ {t_reset+4*t_trial} {start_idle} {t_reset+4*t_trial+t_edge} {vdd} {t_reset+4*t_trial+t_wide} {vdd} {t_reset+4*t_trial+t_wide+t_edge} {start_idle}
++ {t_reset+5*t_trial} {start_idle} {t_reset+5*t_trial+t_edge} {vdd} {t_reset+5*t_trial+t_wide} {vdd} {t_reset+5*t_trial+t_wide+t_edge} {start_idle}
++ {t_reset+6*t_trial} {start_idle} {t_reset+6*t_trial+t_edge} {vdd} {t_reset+6*t_trial+t_wide} {vdd} {t_reset+6*t_trial+t_wide+t_edge} {start_idle}
++ {t_reset+7*t_trial} {start_idle} {t_reset+7*t_trial+t_edge} {vdd} {t_reset+7*t_trial+t_wide} {vdd} {t_reset+7*t_trial+t_wide+t_edge} {start_idle}
++ {t_reset+8*t_trial} {start_idle} {t_reset+8*t_trial+t_edge} {vdd} {t_reset+8*t_trial+t_wide} {vdd} {t_reset+8*t_trial+t_wide+t_edge} {start_idle}
++ {t_reset+9*t_trial} {start_idle} {t_reset+9*t_trial+t_edge} {vdd} {t_reset+9*t_trial+t_wide} {vdd} {t_reset+9*t_trial+t_wide+t_edge} {start_idle}
++ {t_reset+10*t_trial} {start_idle} {t_reset+10*t_trial+t_edge} {vdd} {t_reset+10*t_trial+t_wide} {vdd} {t_reset+10*t_trial+t_wide+t_edge} {start_idle}
++ {s1-t_launch} {start_idle} {s1-t_launch+t_edge} 0
 + {s1+t_launch} 0 {s1+t_launch+t_edge} {vdd} {s1+t_release} {vdd} {s1+t_release+t_edge} 0
 + {s2+t_launch} 0 {s2+t_launch+t_edge} {vdd} {s2+t_release} {vdd} {s2+t_release+t_edge} 0
 + {s3+t_launch} 0 {s3+t_launch+t_edge} {vdd} {s3+t_release} {vdd} {s3+t_release+t_edge} 0
@@ -43,13 +61,16 @@ rclear clr_source clr 50
 * SUPPLIES, TRIM LOGIC AND DEVICE UNDER TEST
 .include benches/whole_circuit.inc
 
+* A code must move only with Tin: tight tolerance and a bounded step.
+.option reltol=1e-4
+
 .control
 save v(start) v(stop) v(eoc) v(fs) v(done) i(vmeas)
 + v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(code4) v(code3) v(code2) v(code1) v(code0)
 * Only the conversions are stored. The trim runs before them, and its
 * result is read from the trim pins at the start of the stored window.
-tran 500p 8.6u 8.15u
+tran 20p 8.6u 8.15u 20p
 set filetype=binary
 write convert.raw
 .endc

@@ -33,6 +33,13 @@ xbuf_trim2 trim2_logic 0 0 vlogic vlogic trim2 sky130_fd_sc_hd__buf_2
 xbuf_trim1 trim1_logic 0 0 vlogic vlogic trim1 sky130_fd_sc_hd__buf_2
 xbuf_trim0 trim0_logic 0 0 vlogic vlogic trim0 sky130_fd_sc_hd__buf_2
 
+* RING OUTPUT LOADS
+* fs clocks the trim logic's ripple counter, so it drives a kit flip-flop's
+* clock pin as well as the bridge; ff gets an equal dummy to keep the two
+* output buffers loaded alike.
+xload_fs fs 0 0 0 vlogic vlogic fs_count sky130_fd_sc_hd__dfxtp_1
+xload_ff ff 0 0 0 vlogic vlogic ff_dummy sky130_fd_sc_hd__dfxtp_1
+
 * DEVICE UNDER TEST
 xdut vdd 0 start stop clr cal done trim4 trim3 trim2 trim1 trim0
 + fs ff code4 code3 code2 code1 code0 eoc err hopvernier

@@ -78,7 +78,7 @@ xlf vdd vss stopl done_b vss en_f hopvernier_ao21
 * CASCODE BIAS
 xpb bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vsg leaves xb1 0.16 V above Vdsat at ss_cold
 xpc vc bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnc vc vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ puts the units' mid node 0.11 V or more above Vdsat at ss_cold
+xnc vc vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ puts the units' mid node 0.1 V or more above Vdsat at ss_cold
 
 * MIRROR ARRAY
 xarray vss iref vc bias tail_s tail_f hopvernier_mirror_array

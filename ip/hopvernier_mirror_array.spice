@@ -95,6 +95,7 @@ xf34 fast iref vc vss hopvernier_unit
 xb1 bias iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * DUMMIES
+* one ring of units around the active grid
 xd1 vss vss vss vss hopvernier_unit
 xd2 vss vss vss vss hopvernier_unit
 xd3 vss vss vss vss hopvernier_unit
@@ -107,5 +108,37 @@ xd9 vss vss vss vss hopvernier_unit
 xd10 vss vss vss vss hopvernier_unit
 xd11 vss vss vss vss hopvernier_unit
 xd12 vss vss vss vss hopvernier_unit
+xd13 vss vss vss vss hopvernier_unit
+xd14 vss vss vss vss hopvernier_unit
+xd15 vss vss vss vss hopvernier_unit
+xd16 vss vss vss vss hopvernier_unit
+xd17 vss vss vss vss hopvernier_unit
+xd18 vss vss vss vss hopvernier_unit
+xd19 vss vss vss vss hopvernier_unit
+xd20 vss vss vss vss hopvernier_unit
+xd21 vss vss vss vss hopvernier_unit
+xd22 vss vss vss vss hopvernier_unit
+xd23 vss vss vss vss hopvernier_unit
+xd24 vss vss vss vss hopvernier_unit
+xd25 vss vss vss vss hopvernier_unit
+xd26 vss vss vss vss hopvernier_unit
+xd27 vss vss vss vss hopvernier_unit
+xd28 vss vss vss vss hopvernier_unit
+xd29 vss vss vss vss hopvernier_unit
+xd30 vss vss vss vss hopvernier_unit
+xd31 vss vss vss vss hopvernier_unit
+xd32 vss vss vss vss hopvernier_unit
+xd33 vss vss vss vss hopvernier_unit
+xd34 vss vss vss vss hopvernier_unit
+xd35 vss vss vss vss hopvernier_unit
+xd36 vss vss vss vss hopvernier_unit
+xd37 vss vss vss vss hopvernier_unit
+xd38 vss vss vss vss hopvernier_unit
+xd39 vss vss vss vss hopvernier_unit
+xd40 vss vss vss vss hopvernier_unit
+xd41 vss vss vss vss hopvernier_unit
+xd42 vss vss vss vss hopvernier_unit
+xd43 vss vss vss vss hopvernier_unit
+xd44 vss vss vss vss hopvernier_unit
 
 .ends

@@ -20,7 +20,7 @@ xmpc2 pg pc pa2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=
 
 * CASCODE BIAS
 xmnb pc ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one PTAT unit
-xmpb pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L an eighth of the mirror's, for 0.2 V of mirror headroom
+xmpb pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ splits 1.62 V between the mirror below pc and xmnb, each 0.1 V above Vdsat at ss_cold
 
 * START-UP
 * xb stays low while pg is high (no current), so xmsi pushes current into ng
