@@ -98,8 +98,8 @@ be built, the row names the stage that will add it, and the part stands in
      - The step bench used the search's own decision rule, so a mis-centred
        rule could not be seen there.
      - medium
-     - The step bench picks the code nearest 2.00 ns, and the convert bench
-       runs the real search.
+     - The step bench applies the search's count rule to the periods it
+       measures (F6 below), and the convert bench runs the real search.
      - ``step`` and ``convert``. The search's rule against an ideal
        nearest-code search in ``trim_tb`` is pending.
    * - S1
@@ -138,5 +138,162 @@ be built, the row names the stage that will add it, and the part stands in
        (start AND done) OR cal and the fast ring from (stop AND done) OR 0,
        so START and STOP are blocked until the trim is done and both still
        see equal delays.
-     - A trim run with START held high and one with START pulsing is
-       pending.
+     - The convert bench pulses START ten times during the trim at every
+       corner; ``make trim-start-held`` holds START high through the search
+       and records the code and period beside the pulsing run in
+       ``doc/trim-start-held.md``.
+
+Review of the first circuit
+---------------------------
+
+The landed circuit was then read and simulated on the schematic (a transfer
+curve at the three corners, the supply crossings, 10 mismatch samples of the
+step bench at ss_cold and ff_hot). Every locked row was met; the cases below
+are what was left.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - 1 fF on each node of the slow ring alone moved the trimmed step from
+       98.8 to 122.9 ps at tt, because the trim sets Ts only.
+     - high
+     - One ring cell drawn once and placed twice, mirrored, with mirrored
+       tails, launch gates and buffers, and equal slow and fast drain buses.
+     - ``step`` and ``step_sigma`` on the extracted core, ``core_step`` in
+       the core's own configuration, and the rings' extracted node
+       capacitances side by side in ``doc/layout.md``.
+   * - C2
+     - Numerical noise: Tin from 0.64 to 0.76 ns in 20 ps steps read 7, 7,
+       6, 7, 8, 7, 8 at the whole-circuit decks' settings.
+     - high
+     - reltol 1e-4 and a bounded time step in every whole-circuit deck.
+     - The own row of the ``sweep`` bench: a 20 ps sweep across two code
+       transitions at every corner, codes never decrease.
+   * - C3
+     - With START held high for 20 ns, Tin = 1.85 ns gave no eoc, and the
+       rings ran as long as the inputs stayed high.
+     - medium
+     - Edge-set launch latches inside the core, identical on both paths,
+       cleared by clr or eoc inside the (latch AND done) term.
+     - ``edges`` with START and STOP pulses 1 ns wide at every corner, with
+       ``near_zero_t20`` and ``near_zero_t50``.
+   * - C4
+     - The ripple counter settled up to 0.47 ns (tt) and 1.14 ns (ss_cold)
+       after eoc rose, so a code latched on eoc was wrong in 14 of 51
+       conversions.
+     - medium
+     - eoc rises only after the counter has settled.
+     - Own rows of ``edges`` and ``sweep``: the code at the rising edge of
+       eoc equals the final code in every conversion.
+   * - C5
+     - In 10 mismatch samples ff_hot trimmed to code 0 twice and ss_cold to
+       code 31 once.
+     - medium
+     - The DAC's fixed part went from 32 to 22 units, with the unit current
+       raised to centre the corners (``doc/failures/reference-trim-reach.md``
+       and the attempts in ``doc/attempts/``).
+     - Own rows ``trim_margin_code`` and ``trim_margin_period`` with 10
+       samples at ss_cold and ff_hot on the step bench.
+   * - C6
+     - At ss_cold the bias device xb1 had Vds 0.13 V against Vdsat 0.17 V.
+     - medium
+     - Wider pfet diode and copy in the core's cascode bias, and a narrower
+       cascode-bias diode in the reference.
+     - ``make headroom``, recorded in ``doc/headroom.md``.
+   * - C7
+     - The reference's PTAT resistor was 1 um wide, a width the kit's
+       generator does not draw.
+     - low
+     - 1.41 um wide and 100 um long, the same number of squares.
+     - The reference netlist; ``ref_startup`` and ``step`` at every corner.
+   * - C8
+     - fs drove an ideal bridge alone, while on the chip it clocks a
+       flip-flop.
+     - low
+     - fs drives a kit flip-flop's clock pin beside the bridge, ff an equal
+       dummy.
+     - The whole-circuit decks.
+   * - C9
+     - The hv prefix reads as high voltage in SKY130.
+     - low
+     - Blocks renamed to hopvernier_, the detector's cells to det_.
+     - The tree.
+   * - C10
+     - CI took 29.7 minutes and 160 minutes of simulation, and the extracted
+       core and a tighter tolerance would pass both limits.
+     - medium
+     - Only convert runs the real trim; the other whole-circuit decks take
+       their code from a .control search.
+     - The run times of the CI run, given in the closing note of the stage.
+   * - C11
+     - The transitions sat at -2.5, -34 and -94.5 ps plus step x code at
+       ff_hot, tt and ss_cold, so at ss_cold Tin of 1.92 to 2.00 ns read 0.
+     - high
+     - The detector's deliberate delay of the ff path comes from the fast
+       ring's second tap, two stages after its output, so it follows the
+       trimmed period.
+     - Own rows of ``sweep``: codes at 1.92 and 1.95 ns read 18 to 20, and
+       code 10 begins between 0.94 and 0.99 ns.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With 1 ns pulses the detector, reading the START and STOP pins, kept
+       its flip-flops cleared at Tin = 0.25 ns and set err at 1.25 ns.
+     - high
+     - The latched START and STOP leave the core as ports (startl, stopl)
+       and drive the detector's hold-clear, range flag and order flag.
+     - ``edges`` with 1 ns pulses at every corner.
+   * - F2
+     - If clr or eoc gated the ring enable after the cal term, the slow ring
+       would never run during the trim.
+     - medium
+     - clr and eoc clear only the launch latches; cal is its own OR term.
+     - ``convert``, whose clr is high through the trim, at every corner.
+   * - F3
+     - The START-disturbed trims, the tighter tolerance and the serial
+       configurations passed 180 minutes of simulation.
+     - high
+     - convert's own trim runs with START pulsing; START held high is a
+       recorded make target; the configurations run side by side in CI.
+     - The run times of the CI run.
+   * - F4
+     - A ring-load fault cannot fail the model's agreement if the model fits
+       each ring on its own.
+     - medium
+     - The model fits one ring law and predicts the other ring from the unit
+       ratio.
+     - The model stage (pending).
+   * - F5
+     - A fault that patches only the layout script is not seen unless the
+       fault's copy rebuilds the layout.
+     - medium
+     - Every fault on the drawn core patches the layout script and the
+       schematic together and has ``build = "make layout"``.
+     - The faults check.
+   * - F6
+     - A wider trim has a coarser top step, and a nearest-code search in
+       the step bench cannot show the real rule's residual.
+     - medium
+     - The step bench applies the count rule, floor((320 ns - latency)/Ts)
+       + 1 kept while at most N_keep, to the periods it measures. N_keep
+       stays 161 (``doc/failures/reference-trim-reach.md``).
+     - ``trim_margin_period`` with 10 samples at ss_cold and ff_hot, and
+       ``convert.period_ns`` at every corner.
