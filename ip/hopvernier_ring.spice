@@ -5,33 +5,34 @@
 * channel charge sets the edge instead of the mirror current.
 
 * LAUNCH STAGE
-xpa n1 n5 vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ sets the node charge and edge rate
+xpa n1 n5 vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58 $ sets the node charge and edge rate
 xpe n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds n1 high while idle
-xna n1 n5 x1 vss sky130_fd_pr__nfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58
-xne x1 en tail vss sky130_fd_pr__nfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ full gate drive, small series drop
+xna n1 n5 x1 vss sky130_fd_pr__nfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
+xne x1 en tail vss sky130_fd_pr__nfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58 $ full gate drive, small series drop
 
 * INVERTERS
 * same switch sizes as the launch stage, so every node carries the same charge
-xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58
-xn2 n2 n1 tail vss sky130_fd_pr__nfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58
-xp3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58
-xn3 n3 n2 tail vss sky130_fd_pr__nfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58
-xp4 n4 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58
-xn4 n4 n3 tail vss sky130_fd_pr__nfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58
-xp5 n5 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58
-xn5 n5 n4 tail vss sky130_fd_pr__nfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
+xn2 n2 n1 tail vss sky130_fd_pr__nfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
+xp3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
+xn3 n3 n2 tail vss sky130_fd_pr__nfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
+xp4 n4 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
+xn4 n4 n3 tail vss sky130_fd_pr__nfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
+xp5 n5 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
+xn5 n5 n4 tail vss sky130_fd_pr__nfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
 
 * TAIL KEEPER
 * While the ring is stopped, a replica of one pull-up carries the unit current,
 * so the tail stays near its running level and the units stay in saturation.
-xk1 k1 en vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58
-xk2 tail tail k1 vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xk1 k1 en vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
+xk2 tail tail k1 vdd sky130_fd_pr__pfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
 
 * OUTPUT BUFFERS
 * n5 swings from the tail to vdd, so the first stage is a pull-up against a
 * sink biased from the array gate line. Its rising edge follows n5 falling.
 xbp o1 n5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ must beat the sink at the smallest tail swing
-xbn o1 vg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about four unit currents, pulls o1 down within the high phase
+xbn o1 vg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with xbm about eight unit currents, pulls the drawn o1 down within the high phase at ss_cold
+xbm o1 vg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xip2 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin2 o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xip3 out o2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -42,6 +43,7 @@ xin3 out o2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * here, so the delay follows the trimmed period rather than the process.
 xlp l1 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xbp
 xln l1 vg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xbn
+xlm l1 vg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlp2 l2 l1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xln2 l2 l1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlp3 late l2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
