@@ -1,9 +1,10 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/hopvernier.toml
 
-.PHONY: all setup rtl layout convert convert-mismatch trim-start-held headroom test signoff clean
+.PHONY: all setup rtl layout layout-report convert convert-mismatch trim-start-held headroom test signoff clean
 
 all: rtl
 
@@ -30,6 +31,12 @@ build/layout/hopvernier_core.gds: layout/hopvernier_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hopvernier_core.tcl </dev/null
 
 layout: build/layout/hopvernier_core.gds
+
+# Ring capacitances side by side, the core's area and its picture
+layout-report: layout
+	signoff extract signoff/hopvernier_core.toml
+	$(PYTHON_EXE) layout/report.py build/extracted/hopvernier_core.spice \
+		build/layout/hopvernier_core.gds doc/layout.png > doc/layout.md
 
 # WHOLE-CIRCUIT CONVERSION AT TYPICAL
 convert: setup rtl
