@@ -39,7 +39,7 @@ layout-report: layout
 		build/layout/hopvernier_core.gds doc/layout.png > doc/layout.md
 
 # WHOLE-CIRCUIT CONVERSION AT TYPICAL
-convert: setup rtl
+convert: setup rtl layout
 	signoff sim $(CONFIG) convert --corner tt
 
 # RECORDED RUNS OUTSIDE CI

@@ -58,10 +58,10 @@ xmpcs2 sn pc pas2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 xmps3 pas3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpcs3 sn pc pas3 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmqc sn nq vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ copy of xmq
-* 4/2 units, 6 in the diode and 9 in the copy, scale the sum to 1.5 times
-* the xmns current. That ratio and the 10-unit sum diode below set the unit
-* current, chosen so that the drawn core trims near code 4 at ff_hot and
-* code 25 at ss_cold, with room for mismatch at both ends.
+* 4/2 units, 6 in the diode and 11 in the copy, scale the sum to 11/6 of
+* the xmns current. That ratio and the 12-unit sum diode below set the unit
+* current, chosen so that the drawn core keeps codes to spare at both ends
+* of the trim under mismatch at ss_cold and ff_hot.
 xmns_0 sn sn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmns_1 sn sn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmns_2 sn sn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -77,9 +77,11 @@ xmnc_5 sum sn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 xmnc_6 sum sn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnc_7 sum sn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnc_8 sum sn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnc_9 sum sn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnc_10 sum sn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SUM DIODE
-* 10 DAC units as the diode, so each DAC unit carries a tenth of the sum
+* 12 DAC units as the diode, so each DAC unit carries a twelfth of the sum
 xmd_0 sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd_1 sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd_2 sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -90,6 +92,8 @@ xmd_6 sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps
 xmd_7 sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd_8 sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd_9 sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd_10 sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd_11 sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * TRIM DAC
 * unit 4/4 for about 2% current match, Vdsat 0.13 to 0.19 V, saturated with iref at 1.1 V and vdd at 1.62 V

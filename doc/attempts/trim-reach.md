@@ -12,3 +12,25 @@ The DAC went from Iout = Iu (32 + code) to Iu (22 + code), and the reference's u
 | ff_hot | 4 | 3 to 5 | 1.977 to 2.040 |
 
 Both rows are met, with one code to spare at ff_hot and two at ss_cold against the rows' own ends. The nominal codes were left low on purpose, because the drawn rings' extra capacitance slows both rings and moves every code up.
+
+## Attempt 2: drawn core, extracted
+
+The drawn ring nodes carry about 16 fF of wiring each, and the first drawn ring (19 um switches) ran 29% slower than its schematic, so ss_cold ran out of codes (code 31, 2.28 ns, with the schematic reference). The ring's switches went to 14.5 um, its output buffers got a second sink so that the first buffer node still falls within the high phase at ss_cold, and the unit current rose by another 3.8% (9 copies over a 10-unit sum diode). Runs: the same two commands, with the extracted core.
+
+| Corner | Nominal code | Codes, 10 samples | Periods, 10 samples (ns) |
+|---|---|---|---|
+| ss_cold | 25 | 24 to 29 | 1.976 to 2.004 |
+| ff_hot | 5 | 4 to 6 | 1.975 to 2.033 |
+
+Both rows are met, but ss_cold reaches code 29, the row's own end, while ff_hot keeps two codes above its end.
+
+## Attempt 3: unit current up 1.85%, extracted core
+
+The sum mirror now has 11 copies over a 12-unit sum diode, which moves every code down by one to two, to balance the two ends. Runs: the same two commands, with the extracted core.
+
+| Corner | Nominal code | Codes, 10 samples | Periods, 10 samples (ns) |
+|---|---|---|---|
+| ss_cold | 24 | 23 to 27 | 1.982 to 2.011 |
+| ff_hot | 4 | 4 to 5 | 1.976 to 2.033 |
+
+Both rows are met with two codes to spare at each end. This is the design that lands.
