@@ -40,10 +40,6 @@ xbuf_trim0 trim0_logic 0 0 vlogic vlogic trim0 sky130_fd_sc_hd__buf_2
 xload_fs fs 0 0 0 vlogic vlogic fs_count sky130_fd_sc_hd__dfxtp_1
 xload_ff ff 0 0 0 vlogic vlogic ff_dummy sky130_fd_sc_hd__dfxtp_1
 
-* DEVICE UNDER TEST
-xdut vdd 0 start stop clr cal done trim4 trim3 trim2 trim1 trim0
-+ fs ff code4 code3 code2 code1 code0 eoc err hopvernier
-
 * The detector's outputs drive a kit buffer each, as the read-out logic would.
 xload_eoc eoc 0 0 vlogic vlogic eoc_read sky130_fd_sc_hd__buf_2
 xload_err err 0 0 vlogic vlogic err_read sky130_fd_sc_hd__buf_2
