@@ -4,7 +4,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/hopvernier.toml
 
-.PHONY: all setup rtl layout layout-report convert convert-mismatch trim-start-held headroom test signoff clean
+.PHONY: all setup rtl layout layout-report convert convert-mismatch trim-start-held headroom block-currents test signoff clean
 
 all: rtl
 
@@ -66,7 +66,7 @@ trim-start-held: setup rtl layout
 
 headroom: setup
 	mkdir -p build/records
-	signoff sim benches/headroom.toml headroom --corner ss_cold --schematic --out build/records/headroom \
+	signoff sim benches/records.toml headroom --corner ss_cold --schematic --out build/records/headroom \
 		> build/records/headroom.log 2>&1
 	{ echo '# Headroom at ss_cold'; echo; \
 	  echo 'Written by `make headroom` from benches/headroom.sp on the schematic at ss_cold (ss, 1.62 V, -40 C), both rings running at trim code 24. Each row is the least Vds over 20 ns of running and the least Vds - Vdsat over the same window, in volts.'; \
@@ -74,6 +74,14 @@ headroom: setup
 	  grep '^headroom ' build/records/headroom/spec/headroom/ss_cold/run.log | awk '{ printf "| %s | %.3f | %.3f |\n", $$2, $$3, $$4 }'; \
 	  echo; echo 'The cascode devices (xc of each unit, xmpc1 and the like) do not set a current, and are listed for their own saturation only.'; \
 	} > doc/headroom.md
+
+block-currents: setup rtl layout
+	mkdir -p build/records
+	-signoff sim benches/records.toml currents --corner tt --samples 0 --out build/records/currents \
+		> build/records/currents.log 2>&1
+	{ echo '# Supply current of each block'; echo; \
+	  echo 'Written by `make block-currents` from benches/currents.sp: the whole circuit at tt with the extracted core, the real trim and the four conversions of the convert bench, each block'"'"'s vdd pin current averaged from the first START edge to the last eoc edge.'; \
+	  echo; echo '```'; cat build/records/currents.log; echo '```'; } > doc/block-currents.md
 
 test: setup rtl
 	$(VPY) -m pytest -q tests
