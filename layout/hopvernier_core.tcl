@@ -575,7 +575,7 @@ set ring_w 14.5                  ;# ring switch width, sets the node charge
 
 set block(buffer) {
     {{P1 4 0.15 N vdd A}    {N1 4 1 vg vss A}}
-    {{}                     {N4 4 1 vg vss A}}
+    {{}                     {N4 2 1 vg vss A}}
     {{P2 1 0.15 A vdd B}    {N2 0.5 0.15 A vss B}}
     {{P3 2 0.15 B vdd Y}    {N3 1 0.15 B vss Y}}
 }
