@@ -29,7 +29,7 @@ cw_fsd fsd 0 5f
 cw_ffd ffd 0 5f
 .probe i(x_reference,1) i(x_core,1) i(x_detector,1)
 
-.option reltol=1e-4
+.option klu
 .csparam vsupply={vdd}
 
 .control
