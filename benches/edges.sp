@@ -3,82 +3,204 @@ hopvernier whole circuit at the range ends, STOP before START and a long hold
 .include ip/hopvernier.spice
 
 * SCHEDULE
-.param t_ramp = 0.5u
-.param t_reset = 2.5u
-.param t_first = 8.2u
-.param t_slot = 100n
-.param t_clear = 20n
-.param t_launch = 30n
-.param t_release = 90n
+* Each conversion has its own slot. clr falls as the slot begins, START rises
+* t_arm later, and clr rises t_clear before the slot ends. START and STOP are
+* 1 ns pulses, which the core's launch latches hold. Slots of codes up to 13
+* are short, the rest long. The first slot begins after the window of the trim
+* search's trials, so a trial sees clr high and START and STOP low.
 .param t_edge = 100p
+.param t_width = 1n
+.param t_arm = 2n
+.param t_clear = 3n
+.param t_short = 40n
+.param t_long = 54n
 .param t_lead = 0.5n
-.param t_idle = 10u
-.param tin_hold = 0.75n
 .param tin1 = 0.02n
 .param tin2 = 0.05n
-.param tin3 = 0.95n
-.param tin4 = 1.0n
-.param tin5 = 1.05n
-.param tin6 = 1.8n
-.param tin7 = 1.9n
-.param s1 = {t_first + 0*t_slot}
-.param s2 = {t_first + 1*t_slot}
-.param s3 = {t_first + 2*t_slot}
-.param s4 = {t_first + 3*t_slot}
-.param s5 = {t_first + 4*t_slot}
-.param s6 = {t_first + 5*t_slot}
-.param s7 = {t_first + 6*t_slot}
-.param s8 = {t_first + 7*t_slot}
-.param s9 = {t_first + 8*t_slot}
+.param tin3 = 0.25n
+.param tin4 = 0.95n
+.param tin5 = 1.0n
+.param tin6 = 1.05n
+.param tin7 = 1.25n
+.param tin8 = 1.8n
+.param tin9 = 1.9n
+.param s1 = 12n
+.param s2 = {s1 + t_short}
+.param s3 = {s2 + t_short}
+.param s4 = {s3 + t_short}
+.param s5 = {s4 + t_short}
+.param s6 = {s5 + t_short}
+.param s7 = {s6 + t_short}
+.param s8 = {s7 + t_short}
+.param s9 = {s8 + t_long}
+.param s10 = {s9 + t_long}
+.param t_end = {s10 + t_short}
+
+* HOLD CASE
+* Its own transient: clr falls at hold_release, START rises hold_idle later,
+* and the run ends hold_idle after the conversion's slot.
+.param hold_release = 5n
+.param hold_idle = 10u
+.param tin_hold = 0.75n
+.param hold_conversion = 50n
+.csparam vsupply = {vdd}
+.csparam edge_time = {t_edge}
+.csparam pulse_width = {t_width}
+.csparam release_time = {hold_release}
+.csparam idle_time = {hold_idle}
+.csparam hold_interval = {tin_hold}
+.csparam conversion_time = {hold_conversion}
+.csparam run_time = {t_end}
 
 * START, STOP AND CLEAR FROM 50 OHM SOURCES
-* One slot for each interval, then STOP leading START, then a conversion
-* that starts 10 us after clr is released and is read 10 us after START
-* and STOP fall.
 vstart start_source 0 pwl(0 0
-+ {s1+t_launch} 0 {s1+t_launch+t_edge} {vdd} {s1+t_release} {vdd} {s1+t_release+t_edge} 0
-+ {s2+t_launch} 0 {s2+t_launch+t_edge} {vdd} {s2+t_release} {vdd} {s2+t_release+t_edge} 0
-+ {s3+t_launch} 0 {s3+t_launch+t_edge} {vdd} {s3+t_release} {vdd} {s3+t_release+t_edge} 0
-+ {s4+t_launch} 0 {s4+t_launch+t_edge} {vdd} {s4+t_release} {vdd} {s4+t_release+t_edge} 0
-+ {s5+t_launch} 0 {s5+t_launch+t_edge} {vdd} {s5+t_release} {vdd} {s5+t_release+t_edge} 0
-+ {s6+t_launch} 0 {s6+t_launch+t_edge} {vdd} {s6+t_release} {vdd} {s6+t_release+t_edge} 0
-+ {s7+t_launch} 0 {s7+t_launch+t_edge} {vdd} {s7+t_release} {vdd} {s7+t_release+t_edge} 0
-+ {s8+t_launch+t_lead} 0 {s8+t_launch+t_lead+t_edge} {vdd} {s8+t_release} {vdd} {s8+t_release+t_edge} 0
-+ {s9+t_clear+t_idle} 0 {s9+t_clear+t_idle+t_edge} {vdd} {s9+t_clear+t_idle+60n} {vdd} {s9+t_clear+t_idle+60n+t_edge} 0)
++ {s1+t_arm} 0 {s1+t_arm+t_edge} {vdd} {s1+t_arm+t_width} {vdd} {s1+t_arm+t_width+t_edge} 0
++ {s2+t_arm} 0 {s2+t_arm+t_edge} {vdd} {s2+t_arm+t_width} {vdd} {s2+t_arm+t_width+t_edge} 0
++ {s3+t_arm} 0 {s3+t_arm+t_edge} {vdd} {s3+t_arm+t_width} {vdd} {s3+t_arm+t_width+t_edge} 0
++ {s4+t_arm} 0 {s4+t_arm+t_edge} {vdd} {s4+t_arm+t_width} {vdd} {s4+t_arm+t_width+t_edge} 0
++ {s5+t_arm} 0 {s5+t_arm+t_edge} {vdd} {s5+t_arm+t_width} {vdd} {s5+t_arm+t_width+t_edge} 0
++ {s6+t_arm} 0 {s6+t_arm+t_edge} {vdd} {s6+t_arm+t_width} {vdd} {s6+t_arm+t_width+t_edge} 0
++ {s7+t_arm} 0 {s7+t_arm+t_edge} {vdd} {s7+t_arm+t_width} {vdd} {s7+t_arm+t_width+t_edge} 0
++ {s8+t_arm} 0 {s8+t_arm+t_edge} {vdd} {s8+t_arm+t_width} {vdd} {s8+t_arm+t_width+t_edge} 0
++ {s9+t_arm} 0 {s9+t_arm+t_edge} {vdd} {s9+t_arm+t_width} {vdd} {s9+t_arm+t_width+t_edge} 0
++ {s10+t_arm+t_lead} 0 {s10+t_arm+t_lead+t_edge} {vdd} {s10+t_arm+t_lead+t_width} {vdd}
++ {s10+t_arm+t_lead+t_width+t_edge} 0)
 vstop stop_source 0 pwl(0 0
-+ {s1+t_launch+tin1} 0 {s1+t_launch+tin1+t_edge} {vdd} {s1+t_release} {vdd} {s1+t_release+t_edge} 0
-+ {s2+t_launch+tin2} 0 {s2+t_launch+tin2+t_edge} {vdd} {s2+t_release} {vdd} {s2+t_release+t_edge} 0
-+ {s3+t_launch+tin3} 0 {s3+t_launch+tin3+t_edge} {vdd} {s3+t_release} {vdd} {s3+t_release+t_edge} 0
-+ {s4+t_launch+tin4} 0 {s4+t_launch+tin4+t_edge} {vdd} {s4+t_release} {vdd} {s4+t_release+t_edge} 0
-+ {s5+t_launch+tin5} 0 {s5+t_launch+tin5+t_edge} {vdd} {s5+t_release} {vdd} {s5+t_release+t_edge} 0
-+ {s6+t_launch+tin6} 0 {s6+t_launch+tin6+t_edge} {vdd} {s6+t_release} {vdd} {s6+t_release+t_edge} 0
-+ {s7+t_launch+tin7} 0 {s7+t_launch+tin7+t_edge} {vdd} {s7+t_release} {vdd} {s7+t_release+t_edge} 0
-+ {s8+t_launch} 0 {s8+t_launch+t_edge} {vdd} {s8+t_release} {vdd} {s8+t_release+t_edge} 0
-+ {s9+t_clear+t_idle+tin_hold} 0 {s9+t_clear+t_idle+tin_hold+t_edge} {vdd} {s9+t_clear+t_idle+60n} {vdd} {s9+t_clear+t_idle+60n+t_edge} 0)
-vclear clr_source 0 pwl(0 0 {t_ramp} {vdd}
-+ {s1+t_clear} {vdd} {s1+t_clear+t_edge} 0 {s2} 0 {s2+t_edge} {vdd}
-+ {s2+t_clear} {vdd} {s2+t_clear+t_edge} 0 {s3} 0 {s3+t_edge} {vdd}
-+ {s3+t_clear} {vdd} {s3+t_clear+t_edge} 0 {s4} 0 {s4+t_edge} {vdd}
-+ {s4+t_clear} {vdd} {s4+t_clear+t_edge} 0 {s5} 0 {s5+t_edge} {vdd}
-+ {s5+t_clear} {vdd} {s5+t_clear+t_edge} 0 {s6} 0 {s6+t_edge} {vdd}
-+ {s6+t_clear} {vdd} {s6+t_clear+t_edge} 0 {s7} 0 {s7+t_edge} {vdd}
-+ {s7+t_clear} {vdd} {s7+t_clear+t_edge} 0 {s8} 0 {s8+t_edge} {vdd}
-+ {s8+t_clear} {vdd} {s8+t_clear+t_edge} 0 {s9} 0 {s9+t_edge} {vdd}
-+ {s9+t_clear} {vdd} {s9+t_clear+t_edge} 0)
++ {s1+t_arm+tin1} 0 {s1+t_arm+tin1+t_edge} {vdd} {s1+t_arm+tin1+t_width} {vdd} {s1+t_arm+tin1+t_width+t_edge} 0
++ {s2+t_arm+tin2} 0 {s2+t_arm+tin2+t_edge} {vdd} {s2+t_arm+tin2+t_width} {vdd} {s2+t_arm+tin2+t_width+t_edge} 0
++ {s3+t_arm+tin3} 0 {s3+t_arm+tin3+t_edge} {vdd} {s3+t_arm+tin3+t_width} {vdd} {s3+t_arm+tin3+t_width+t_edge} 0
++ {s4+t_arm+tin4} 0 {s4+t_arm+tin4+t_edge} {vdd} {s4+t_arm+tin4+t_width} {vdd} {s4+t_arm+tin4+t_width+t_edge} 0
++ {s5+t_arm+tin5} 0 {s5+t_arm+tin5+t_edge} {vdd} {s5+t_arm+tin5+t_width} {vdd} {s5+t_arm+tin5+t_width+t_edge} 0
++ {s6+t_arm+tin6} 0 {s6+t_arm+tin6+t_edge} {vdd} {s6+t_arm+tin6+t_width} {vdd} {s6+t_arm+tin6+t_width+t_edge} 0
++ {s7+t_arm+tin7} 0 {s7+t_arm+tin7+t_edge} {vdd} {s7+t_arm+tin7+t_width} {vdd} {s7+t_arm+tin7+t_width+t_edge} 0
++ {s8+t_arm+tin8} 0 {s8+t_arm+tin8+t_edge} {vdd} {s8+t_arm+tin8+t_width} {vdd} {s8+t_arm+tin8+t_width+t_edge} 0
++ {s9+t_arm+tin9} 0 {s9+t_arm+tin9+t_edge} {vdd} {s9+t_arm+tin9+t_width} {vdd} {s9+t_arm+tin9+t_width+t_edge} 0
++ {s10+t_arm} 0 {s10+t_arm+t_edge} {vdd} {s10+t_arm+t_width} {vdd} {s10+t_arm+t_width+t_edge} 0)
+vclear clr_source 0 pwl(0 {vdd}
++ {s1} {vdd} {s1+t_edge} 0 {s2-t_clear} 0 {s2-t_clear+t_edge} {vdd}
++ {s2} {vdd} {s2+t_edge} 0 {s3-t_clear} 0 {s3-t_clear+t_edge} {vdd}
++ {s3} {vdd} {s3+t_edge} 0 {s4-t_clear} 0 {s4-t_clear+t_edge} {vdd}
++ {s4} {vdd} {s4+t_edge} 0 {s5-t_clear} 0 {s5-t_clear+t_edge} {vdd}
++ {s5} {vdd} {s5+t_edge} 0 {s6-t_clear} 0 {s6-t_clear+t_edge} {vdd}
++ {s6} {vdd} {s6+t_edge} 0 {s7-t_clear} 0 {s7-t_clear+t_edge} {vdd}
++ {s7} {vdd} {s7+t_edge} 0 {s8-t_clear} 0 {s8-t_clear+t_edge} {vdd}
++ {s8} {vdd} {s8+t_edge} 0 {s9-t_clear} 0 {s9-t_clear+t_edge} {vdd}
++ {s9} {vdd} {s9+t_edge} 0 {s10-t_clear} 0 {s10-t_clear+t_edge} {vdd}
++ {s10} {vdd} {s10+t_edge} 0 {t_end-t_clear} 0 {t_end-t_clear+t_edge} {vdd})
 rstart start_source start 50
 rstop stop_source stop 50
 rclear clr_source clr 50
 
-* SUPPLIES, TRIM LOGIC AND DEVICE UNDER TEST
-.include benches/whole_circuit.inc
+* SUPPLIES, TRIM SOURCES AND DEVICE UNDER TEST
+.include benches/whole_circuit_search.inc
+
+.option reltol=1e-4
 
 .control
-save v(start) v(stop) v(eoc) v(err) v(fs) v(done) i(vmeas)
+save v(start) v(stop) v(clr) v(eoc) v(err) v(fs) v(ff) v(cal) v(done) i(vmeas)
 + v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 500p 29.13u 8.15u
-set filetype=binary
-write edges.raw
+let vhalf = vsupply/2
+let window = 320e-9
+* N_KEEP of hopvernier_trim, which the post checks against the source
+let nkeep = 161
+let failures = 0
+
+* TRIM SEARCH
+* The trim logic's rule, MSB first from 10000: a trial bit is kept while the
+* count of fs rises in the 16-cycle window, floor((window - latency)/Ts) + 1,
+* is at most N_KEEP of hopvernier_trim. Each trial starts from the operating
+* point with clr high and done low, and cal launches the slow ring at 1 ns.
+let code = 0
+let weight = 16
+while weight >= 1
+  let trial = code + weight
+  let b4 = floor(trial/16)
+  let rest = trial - 16*b4
+  let b3 = floor(rest/8)
+  let rest = rest - 8*b3
+  let b2 = floor(rest/4)
+  let rest = rest - 4*b2
+  let b1 = floor(rest/2)
+  let b0 = rest - 2*b1
+  let v4 = b4*vsupply
+  let v3 = b3*vsupply
+  let v2 = b2*vsupply
+  let v1 = b1*vsupply
+  let v0 = b0*vsupply
+  alter vtrim4 dc = $&v4
+  alter vtrim3 dc = $&v3
+  alter vtrim2 dc = $&v2
+  alter vtrim1 dc = $&v1
+  alter vtrim0 dc = $&v0
+  tran 10p 10n 0 20p
+  let slow = -1
+  let first = -1
+  meas tran slow trig v(fs) val=$&vhalf rise=2 targ v(fs) val=$&vhalf rise=3
+  meas tran first trig v(cal) val=$&vhalf rise=1 targ v(fs) val=$&vhalf rise=1
+  if (slow > 0) and (first > 0)
+    let count = floor((window - first)/slow) + 1
+    echo "trial $&trial: period $&slow s, latency $&first s, count $&count"
+    if count <= nkeep
+      let code = trial
+    end
+  else
+    let failures = failures + 1
+  end
+  let weight = weight/2
+end
+
+* CONVERSIONS
+* One transient at the chosen code with done high and cal low, then the hold
+* case as a second transient. The hold case is 20 us long and would cost about
+* 40 minutes at a 20 ps bound, so it runs with a 10 ns bound. Its figures are
+* the drift of the held code and of eoc, which need no fine step.
+if failures = 0
+  echo "trim_code = $&code"
+  echo "n_keep $&nkeep" > edges_search.txt
+  echo "trim_code $&code" >> edges_search.txt
+  let b4 = floor(code/16)
+  let rest = code - 16*b4
+  let b3 = floor(rest/8)
+  let rest = rest - 8*b3
+  let b2 = floor(rest/4)
+  let rest = rest - 4*b2
+  let b1 = floor(rest/2)
+  let b0 = rest - 2*b1
+  let v4 = b4*vsupply
+  let v3 = b3*vsupply
+  let v2 = b2*vsupply
+  let v1 = b1*vsupply
+  let v0 = b0*vsupply
+  alter vtrim4 dc = $&v4
+  alter vtrim3 dc = $&v3
+  alter vtrim2 dc = $&v2
+  alter vtrim1 dc = $&v1
+  alter vtrim0 dc = $&v0
+  alter @vcal[pulse] = [ 0 0 1n 100p 100p 1u 2u ]
+  alter vdone dc = $&vsupply
+  tran 20p $&run_time 0 20p
+  set filetype=binary
+  write edges.raw
+
+  let start_rise = release_time + idle_time
+  let start_high = start_rise + edge_time
+  let start_fall = start_rise + pulse_width
+  let start_low = start_fall + edge_time
+  let stop_rise = start_rise + hold_interval
+  let stop_high = stop_rise + edge_time
+  let stop_fall = stop_rise + pulse_width
+  let stop_low = stop_fall + edge_time
+  let release_low = release_time + edge_time
+  let hold_end = start_rise + conversion_time + idle_time
+  alter @vstart[pwl] = [ 0 0 $&start_rise 0 $&start_high $&vsupply $&start_fall $&vsupply $&start_low 0 ]
+  alter @vstop[pwl] = [ 0 0 $&stop_rise 0 $&stop_high $&vsupply $&stop_fall $&vsupply $&stop_low 0 ]
+  alter @vclear[pwl] = [ 0 $&vsupply $&release_time $&vsupply $&release_low 0 ]
+  tran 10n $&hold_end 0 10n
+  write edges_hold.raw
+else
+  echo "edges: $&failures trim trials without a period of fs, no conversion run"
+end
 .endc
 
 .end

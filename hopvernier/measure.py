@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -7,13 +8,23 @@ import numpy as np
 
 LSB_NS = 0.1
 INTERVALS_NS = (0.25, 0.75, 1.25, 1.85)
-EDGE_INTERVALS_NS = (0.02, 0.05, 0.95, 1.0, 1.05, 1.8, 1.9)
+EDGE_INTERVALS_NS = (0.02, 0.05, 0.25, 0.95, 1.0, 1.05, 1.25, 1.8, 1.9)
+ORDER_LEAD_NS = 0.5
+HOLD_INTERVAL_NS = 0.75
+HOLD_NS = 10000.0
+SWEEP_INTERVALS_NS = (0.84, 0.86, 0.88, 0.9, 0.92, 0.93, 0.94, 0.95, 0.96, 0.97,
+                      0.98, 0.99, 1.0)
+TOP_INTERVALS_NS = (1.92, 1.95)
+FIRST_CODE = 10
 INTERVAL_TOLERANCE_NS = 0.02
+SWEEP_TOLERANCE_NS = 0.002
 CODE_BITS = ("code4", "code3", "code2", "code1", "code0")
 TRIM_BITS = ("trim4", "trim3", "trim2", "trim1", "trim0")
 LOW_FRACTION = 0.3
 HIGH_FRACTION = 0.7
 READ_BEFORE_END_NS = 1.0
+READ_AFTER_EOC_NS = 40.0
+RTL_TRIM = Path(__file__).resolve().parents[1] / "rtl" / "hopvernier_trim.sv"
 
 
 class MeasureError(Exception):
@@ -276,49 +287,285 @@ def convert_figures(data, vdd):
     return figures
 
 
-def edges_figures(data, vdd, intervals_ns=EDGE_INTERVALS_NS):
-    """Codes at the range ends, the order flag and the held code."""
-    time = vector(data, "time")
-    conversions = find_conversions(data, vdd)
-    if len(conversions) != len(intervals_ns) + 2:
-        raise MeasureError(f"{len(conversions)} conversions, expected "
-                           f"{len(intervals_ns) + 2}")
-    figures = {}
-    errors = {}
-    false_flags = 0
+# PULSED CONVERSIONS
+# START and STOP are short pulses that the launch latches hold, and clr ends
+# each conversion.
 
+def find_pulsed_conversions(data, vdd, lead_ns=5.0):
+    """Each START rise with its STOP rise, the eoc rise and the clr rise that ends it.
+
+    A conversion lasts from the first of START and STOP to the next rise of clr,
+    or to the end of the run. STOP may lead START by up to lead_ns.
+    """
+    time = vector(data, "time")
+    start_rise = crossings(time, vector(data, "start"), vdd / 2, "rise")
+    stop_rise = crossings(time, vector(data, "stop"), vdd / 2, "rise")
+    clr_rise = crossings(time, vector(data, "clr"), vdd / 2, "rise")
+    clr_fall = crossings(time, vector(data, "clr"), vdd / 2, "fall")
+    eoc_rise = crossings(time, vector(data, "eoc"), vdd / 2, "rise")
+    conversions = []
+    for t_start in start_rise:
+        later_clr = clr_rise[clr_rise > t_start]
+        t_end = later_clr[0] if len(later_clr) else time[-1]
+        stops = stop_rise[(stop_rise > t_start - lead_ns * 1e-9) & (stop_rise < t_end)]
+        if len(stops) != 1:
+            raise MeasureError(f"{len(stops)} STOP rises in the conversion at "
+                               f"{t_start * 1e9:.2f} ns")
+        first = min(t_start, stops[0])
+        releases = clr_fall[clr_fall < first]
+        if not len(releases) or read_bits(data, ["clr"], first, vdd) != [0]:
+            raise MeasureError(f"clr is not released before the conversion at "
+                               f"{t_start * 1e9:.2f} ns")
+        eocs = eoc_rise[(eoc_rise > first) & (eoc_rise < t_end)]
+        conversions.append({
+            "start": t_start,
+            "stop": stops[0],
+            "release": releases[-1],
+            "end": t_end,
+            "eoc": eocs[0] if len(eocs) else None,
+        })
+    if not conversions:
+        raise MeasureError("no conversion in the run")
+    return conversions
+
+
+def read_code(data, at, vdd):
+    return code_from_bits(read_bits(data, CODE_BITS, at, vdd))
+
+
+def code_when_latched(data, at, vdd):
+    """The code that a register clocked at `at` would take, or None while a bit is undecided."""
+    time = vector(data, "time")
+    bits = []
+    for name in CODE_BITS:
+        volts = float(np.interp(at, time, vector(data, name)))
+        if LOW_FRACTION * vdd < volts < HIGH_FRACTION * vdd:
+            return None
+        bits.append(logic_value(volts, vdd))
+    return code_from_bits(bits)
+
+
+def last_code_change(data, first, end, vdd):
+    """Time of the last crossing of any code bit between first and end (first if none)."""
+    time = vector(data, "time")
+    last = first
+    for name in CODE_BITS:
+        for edge in ("rise", "fall"):
+            times = crossings(time, vector(data, name), vdd / 2, edge)
+            times = times[(times > first) & (times < end)]
+            if len(times):
+                last = max(last, times[-1])
+    return last
+
+
+def eoc_check(data, conversion, final_code, vdd, settled=None):
+    """Whether the code at eoc's rise differs from the final code, and how long
+    before eoc the code last changed (negative if after), looking up to settled."""
+    first = min(conversion["start"], conversion["stop"])
+    settled = conversion["end"] if settled is None else settled
+    latched = code_when_latched(data, conversion["eoc"], vdd)
+    margin = conversion["eoc"] - last_code_change(data, first, settled, vdd)
+    return latched != final_code, margin
+
+
+def interval_ns(conversion):
+    return (conversion["stop"] - conversion["start"]) * 1e9
+
+
+def check_interval(conversion, nominal_ns, tolerance_ns=INTERVAL_TOLERANCE_NS):
+    measured = interval_ns(conversion)
+    if abs(measured - nominal_ns) > tolerance_ns:
+        raise MeasureError(f"interval {measured:.3f} ns, expected {nominal_ns} ns")
+    return measured
+
+
+def read_end(conversion):
+    return conversion["end"] - READ_BEFORE_END_NS * 1e-9
+
+
+def conversion_codes(data, conversions, intervals_ns, vdd,
+                     tolerance_ns=INTERVAL_TOLERANCE_NS):
+    """Final code, interval, error flag and eoc check of each conversion, in order."""
+    rows = []
     for conversion, nominal in zip(conversions, intervals_ns):
-        interval_ns = (conversion["stop"] - conversion["start"]) * 1e9
-        if abs(interval_ns - nominal) > INTERVAL_TOLERANCE_NS:
-            raise MeasureError(f"interval {interval_ns:.3f} ns, expected {nominal} ns")
+        measured = check_interval(conversion, nominal, tolerance_ns)
         if conversion["eoc"] is None:
             raise MeasureError(f"no eoc in the conversion of {nominal} ns")
-        read_at = conversion["end"] - READ_BEFORE_END_NS * 1e-9
-        code = code_from_bits(read_bits(data, CODE_BITS, read_at, vdd))
-        false_flags += read_bits(data, ["err"], read_at, vdd)[0]
-        figures[f"code_{label(nominal)}"] = code
-        errors[f"err_{label(nominal)}_lsb"] = conversion_error_lsb(code, interval_ns)
+        code = read_code(data, read_end(conversion), vdd)
+        late, margin = eoc_check(data, conversion, code, vdd)
+        rows.append({
+            "nominal": nominal,
+            "interval": measured,
+            "code": code,
+            "err": read_bits(data, ["err"], read_end(conversion), vdd)[0],
+            "late": late,
+            "margin": margin,
+        })
+    return rows
+
+
+def ring_periods_ns(data, conversions, vdd):
+    """Mean fs and ff periods over the longest conversion, in ns."""
+    time = vector(data, "time")
+    timed = [c for c in conversions if c["eoc"] is not None]
+    if not timed:
+        raise MeasureError("no conversion with an eoc to take the periods from")
+    longest = max(timed, key=lambda c: c["eoc"] - c["start"])
+    return tuple(mean_period(time, vector(data, name), vdd, longest["stop"], longest["eoc"]) * 1e9
+                 for name in ("fs", "ff"))
+
+
+def period_figures(data, conversions, vdd):
+    slow, fast = ring_periods_ns(data, conversions, vdd)
+    return {"period_ns": slow, "step_ps": (slow - fast) * 1e3}
+
+
+# EDGES
+
+def edges_figures(data, hold, vdd, intervals_ns=EDGE_INTERVALS_NS):
+    """Codes at the range ends, the order flag and the held code.
+
+    data holds one conversion for each interval and then STOP leading START;
+    hold holds one conversion with HOLD_NS of idle before START and after eoc.
+    """
+    conversions = find_pulsed_conversions(data, vdd)
+    if len(conversions) != len(intervals_ns) + 1:
+        raise MeasureError(f"{len(conversions)} conversions, expected "
+                           f"{len(intervals_ns) + 1}")
+    rows = conversion_codes(data, conversions, intervals_ns, vdd)
+    figures = {}
+    errors = {}
+    for row in rows:
+        figures[f"code_{label(row['nominal'])}"] = row["code"]
+        errors[f"err_{label(row['nominal'])}_lsb"] = conversion_error_lsb(
+            row["code"], row["interval"])
+    false_flags = sum(row["err"] for row in rows)
+    late = sum(row["late"] for row in rows)
+    margins = [row["margin"] for row in rows]
 
     order = conversions[len(intervals_ns)]
-    if not order["stop"] < order["start"]:
-        raise MeasureError("the order case has STOP after START")
-    order_read = order["end"] - READ_BEFORE_END_NS * 1e-9
-    figures["order_flag"] = read_bits(data, ["err"], order_read, vdd)[0]
+    lead_ns = (order["start"] - order["stop"]) * 1e9
+    if abs(lead_ns - ORDER_LEAD_NS) > INTERVAL_TOLERANCE_NS:
+        raise MeasureError(f"the order case has STOP {lead_ns:.3f} ns ahead, "
+                           f"expected {ORDER_LEAD_NS} ns")
+    figures["order_flag"] = read_bits(data, ["err"], read_end(order), vdd)[0]
+    if order["eoc"] is not None:
+        order_late, margin = eoc_check(data, order, read_code(data, read_end(order), vdd), vdd)
+        late += order_late
+        margins.append(margin)
 
-    hold = conversions[-1]
-    if hold["eoc"] is None:
+    held = find_pulsed_conversions(hold, vdd)
+    if len(held) != 1:
+        raise MeasureError(f"{len(held)} conversions in the hold run, expected 1")
+    held = held[0]
+    hold_time = vector(hold, "time")
+    check_interval(held, HOLD_INTERVAL_NS)
+    if held["eoc"] is None:
         raise MeasureError("no eoc in the hold case")
-    early = code_from_bits(read_bits(data, CODE_BITS, hold["end"], vdd))
-    late = code_from_bits(read_bits(data, CODE_BITS, time[-1], vdd))
+    idle_ns = (min(held["start"], held["stop"]) - held["release"]) * 1e9
+    after_ns = (hold_time[-1] - held["eoc"]) * 1e9
+    if idle_ns < HOLD_NS or after_ns < HOLD_NS:
+        raise MeasureError(f"the hold case waits {idle_ns:.0f} ns before START and "
+                           f"{after_ns:.0f} ns after eoc, less than {HOLD_NS:.0f} ns")
+    settled = held["eoc"] + READ_AFTER_EOC_NS * 1e-9
+    early = read_code(hold, settled, vdd)
+    held_code = read_code(hold, hold_time[-1], vdd)
+    hold_late, margin = eoc_check(hold, held, early, vdd, settled)
+    late += hold_late
+    margins.append(margin)
     figures["hold_code"] = early
-    figures["hold_drift_lsb"] = late - early
-    figures["hold_eoc"] = read_bits(data, ["eoc"], time[-1], vdd)[0]
-    false_flags += read_bits(data, ["err"], time[-1], vdd)[0]
+    figures["hold_drift_lsb"] = held_code - early
+    figures["hold_eoc"] = read_bits(hold, ["eoc"], hold_time[-1], vdd)[0]
+    false_flags += read_bits(hold, ["err"], hold_time[-1], vdd)[0]
 
     figures["false_order_flags"] = false_flags
+    figures["eoc_code_mismatches"] = late
+    figures["eoc_margin_ns"] = min(margins) * 1e9
     figures.update(errors)
     figures["worst_err_lsb"] = abs(worst(errors)[1])
+    figures.update(period_figures(data, conversions, vdd))
     return figures
+
+
+# SWEEP
+
+def sweep_figures(data, vdd, sweep_ns=SWEEP_INTERVALS_NS, top_ns=TOP_INTERVALS_NS):
+    """Monotonicity over a fine sweep, where code FIRST_CODE begins, and the top codes."""
+    conversions = find_pulsed_conversions(data, vdd)
+    intervals = tuple(sweep_ns) + tuple(top_ns)
+    if len(conversions) != len(intervals):
+        raise MeasureError(f"{len(conversions)} conversions, expected {len(intervals)}")
+    rows = conversion_codes(data, conversions, intervals, vdd, SWEEP_TOLERANCE_NS)
+    swept = sorted(rows[:len(sweep_ns)], key=lambda row: row["nominal"])
+    codes = [row["code"] for row in swept]
+    figures = {
+        "sweep_decreases": sum(b < a for a, b in zip(codes, codes[1:])),
+        "sweep_steps": sum(b > a for a, b in zip(codes, codes[1:])),
+    }
+    reached = [row for row in swept if row["code"] >= FIRST_CODE]
+    if not reached:
+        raise MeasureError(f"no swept interval reads code {FIRST_CODE} or more")
+    if reached[0] is swept[0]:
+        raise MeasureError(f"code {FIRST_CODE} begins at or before the first swept "
+                           f"interval, {swept[0]['nominal']} ns")
+    # The swept interval as set, since the measured one lies within
+    # SWEEP_TOLERANCE_NS of it and a few fs either way must not decide the row.
+    figures[f"code{FIRST_CODE}_start_ns"] = reached[0]["nominal"]
+    for row in rows[len(sweep_ns):]:
+        figures[f"code_{label(row['nominal'])}"] = row["code"]
+    figures["false_order_flags"] = sum(row["err"] for row in rows)
+    figures["eoc_code_mismatches"] = sum(row["late"] for row in rows)
+    figures["eoc_margin_ns"] = min(row["margin"] for row in rows) * 1e9
+    figures.update(period_figures(data, conversions, vdd))
+    return figures
+
+
+# TRIM SEARCH RECORD
+
+def rtl_n_keep(path=RTL_TRIM):
+    """N_KEEP of the trim logic, read from its source."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such trim logic source")
+    found = re.search(r"parameter\s+int\s+N_KEEP\s*=\s*(\d+)", path.read_text())
+    if not found:
+        raise MeasureError(f"{path}: no N_KEEP parameter")
+    return int(found.group(1))
+
+
+def read_search(path):
+    """The n_keep and trim_code lines that a deck's trim search wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no trim search record")
+    record = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 or fields[0] not in ("n_keep", "trim_code"):
+            raise MeasureError(f"{path}: garbled line {line!r}")
+        try:
+            record[fields[0]] = int(float(fields[1]))
+        except ValueError:
+            raise MeasureError(f"{path}: garbled line {line!r}") from None
+    missing = {"n_keep", "trim_code"} - set(record)
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(sorted(missing))}")
+    return record
+
+
+def check_search(record, data, vdd, n_keep):
+    """The search used the trim logic's N_KEEP, and its code is on the trim pins."""
+    if record["n_keep"] != n_keep:
+        raise MeasureError(f"the trim search kept bits up to {record['n_keep']} counts, "
+                           f"the trim logic up to {n_keep}")
+    time = vector(data, "time")
+    if read_bits(data, ["done"], time[0], vdd) != [1]:
+        raise MeasureError("done is low in the conversion run")
+    pins = code_from_bits(read_bits(data, TRIM_BITS, time[0], vdd))
+    if pins != record["trim_code"]:
+        raise MeasureError(f"trim pins read {pins}, the search chose {record['trim_code']}")
 
 
 # COMMAND LINE
@@ -329,12 +576,20 @@ def _format(value):
     return f"{value:.6g}"
 
 
-FIGURES = {"convert": convert_figures, "edges": edges_figures}
+def run_figures(bench, run_dir, vdd):
+    run_dir = Path(run_dir)
+    data = read_raw(run_dir / f"{bench}.raw")
+    if bench == "convert":
+        return convert_figures(data, vdd)
+    check_search(read_search(run_dir / f"{bench}_search.txt"), data, vdd, rtl_n_keep())
+    if bench == "edges":
+        return edges_figures(data, read_raw(run_dir / "edges_hold.raw"), vdd)
+    return sweep_figures(data, vdd)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hopvernier.measure")
-    parser.add_argument("bench", choices=["convert", "edges"])
+    parser.add_argument("bench", choices=["convert", "edges", "sweep"])
     parser.add_argument("run_dir", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=None)
     args = parser.parse_args(argv)
@@ -348,8 +603,7 @@ def main(argv=None):
             parser.error("no supply: give --vdd or set SIGNOFF_VDD")
 
     try:
-        data = read_raw(Path(args.run_dir) / f"{args.bench}.raw")
-        figures = FIGURES[args.bench](data, vdd)
+        figures = run_figures(args.bench, args.run_dir, vdd)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@
 + fs ff code4 code3 code2 code1 code0 eoc err
 x_reference vdd vss trim4 trim3 trim2 trim1 trim0 iref hopvernier_reference
 x_core vdd vss iref start stop clr eoc cal done startl stopl fs ff fsd ffd hopvernier_core
-x_detector vdd vss clr startl stopl fs ff code4 code3 code2 code1 code0 eoc err hopvernier_detector
+x_detector vdd vss clr startl stopl fs ff fsd ffd code4 code3 code2 code1 code0 eoc err hopvernier_detector
 
 * estimated wire loads
 cw_iref iref vss 20f

@@ -88,7 +88,7 @@ cw_q q vss 1f $ estimated wire load
 
 * DETECTOR
 
-.subckt hopvernier_detector vdd vss clr start stop fs ff code4 code3 code2 code1 code0 eoc err
+.subckt hopvernier_detector vdd vss clr start stop fs ff fsd ffd code4 code3 code2 code1 code0 eoc err
 
 * input buffers
 xbstart1 start startb vdd vss det_inv
@@ -96,23 +96,34 @@ xbstart2 startb st vdd vss det_inv
 xbstop1 stop stopb vdd vss det_inv
 xbstop2 stopb sp vdd vss det_inv
 xbclr1 clr clrb vdd vss det_inv
-xbclr2 clrb cl vdd vss det_inv widthn=0.84 widthp=1.68 $ clears six flip-flops and the eoc latch
-xbfs1 fs fsb vdd vss det_inv
-xbfs2 fsb fsi vdd vss det_inv
+xbclr2 clrb cl vdd vss det_inv widthn=0.84 widthp=1.68 $ clears eight flip-flops and the eoc latch
 
-* The ff path is made about 150 ps slower than the fs path (224 against 75 ps
-* at tt). The fast ring's first edge comes about 65 ps early, because the
-* launch latency is close to one period of its own ring, so the extra delay
-* puts the code near the rounded interval and keeps Tin near zero clear of
-* the wrap to code 31.
-xdff1 ff ffd1 vdd vss det_inv $ minimum, adds delay only
-xdff2 ffd1 ffd2 vdd vss det_inv $ minimum, adds delay only
-xbff1 ffd2 ffb vdd vss det_inv
-xbff2 ffb ffi vdd vss det_inv widthn=1.68 widthp=3.36 $ clocks three flip-flops and the counter gate
+* ring inputs
+* fs and ff pass through the same two inverters into equal loads (xfsload
+* stands for the clock load on ffi), so the sampling point follows the rings.
+* The fast ring's first edge comes about 0.12 ns ahead of the slow ring's at
+* the same launch time, which alone would put the start of code 10 near
+* 1.01 ns at tt and 1.05 ns at ss_cold. xfftrim delays ff by 40 to 70 ps over
+* the corners and brings the start to about 0.96 ns. Its delay follows the
+* process, which also takes up part of the larger trimmed step at ss_cold.
+* For Tin below the remaining lead the first sample is 0, and the range flag
+* ends the conversion at once with code 0. The late taps are not sampled,
+* because ffd would move the sampling point a fifth of a period later and
+* wrap every Tin above about 1.75 ns. Each drives one dummy inverter so that
+* both rings see the same loads.
+xbfs1 fs fsb vdd vss det_inv
+xbfs2 fsb fsi vdd vss det_inv widthn=1.68 widthp=3.36
+xfsload fsi fsx vdd vss det_inv widthn=3.5 widthp=8 $ dummy, as the flip-flop clocks on ffi
+xbff1 ff ffb vdd vss det_inv
+xfftrim ffb fftx vdd vss det_inv widthn=1.68 widthp=3.36 $ dummy, sets the code-10 start
+xbff2 ffb ffi vdd vss det_inv widthn=1.68 widthp=3.36 $ clocks four flip-flops, the counter gate and the eoc clock
+xfsdload fsd fsdx vdd vss det_inv $ dummy
+xffdload ffd ffdx vdd vss det_inv $ dummy
 
 * START delayed for the range flag
-* Long channels set the delay (0.35 to 0.72 ns over the corners), and any
-* value from 0.2 to 0.8 ns is accepted.
+* Long channels set the delay (0.35 to 0.72 ns over the corners). Any value
+* from about 0.06 ns, where the first sample turns 1, to about 1.05 ns, where
+* it falls in the low half of fs, gives the right code.
 xdly1 st d1 vdd vss det_inv widthn=0.42 widthp=0.42 lengthn=0.4 lengthp=0.2
 xdly2 d1 d2 vdd vss det_inv widthn=0.42 widthp=0.42 lengthn=0.4 lengthp=0.2
 xdly3 d2 d3 vdd vss det_inv widthn=0.42 widthp=0.42 lengthn=0.4 lengthp=0.2
@@ -142,22 +153,35 @@ xeout qbe e vdd vss det_inv widthn=0.84 widthp=0.84 $ low threshold rejects the 
 * eoc latch
 xeoc1 e eocn eocb vdd vss det_nor2
 xeoc2 cl eocb eocn vdd vss det_nor2
-xeocout eocb eoc vdd vss det_inv
+xeocint eocb eoci vdd vss det_inv
+
+* eoc output
+* The ripple counter settles up to 1.2 ns after the eoc latch sets (ss_cold),
+* so eoc leaves on the falling ff edge that follows the next rising one, about
+* 1.5 fast periods later. The counter is gated by the latch, so the extra
+* cycles add no count. eoc clears the launch latches and stops the rings, and
+* START falls with it, so both retiming flip-flops are static and are cleared
+* by clr alone.
+xeocs1 eoci ffi cl clrb eq1 eqb1 vdd vss det_dffr
+xeocclk ffi ffn vdd vss det_inv
+xeocs2 eq1 ffn cl clrb eq2 eqb2 vdd vss det_dffr
+xeocout eqb2 eoc vdd vss det_inv
 
 * counter clock
-* Falling ff edges are counted, so eoc must be set within the ff high time
-* after the edge that raises it (0.47 ns at ss_cold against 0.95 ns).
+* Falling ff edges are counted, so the eoc latch must be set within the ff
+* high time after the edge that raises it (0.47 ns at ss_cold against 0.95 ns).
 xcgate ffi eocn cnt vdd vss det_nor2
 
-* counter, cleared to 30 so that the fixed two extra counts wrap to zero
-* Bits 1 to 4 are stored inverted (cleared means 1), and each stage is
-* clocked on the rising edge of the inverse of the bit below.
+* counter, cleared to 31 so that the count of the falling edge after the last
+* sample wraps to zero
+* Every bit is stored inverted (cleared means 1), and each stage is clocked
+* on the rising edge of the inverse of the bit below.
 xbit0 qb0 cnt cl clrb q0 qb0 vdd vss det_dffr
-xbit1 qb1 qb0 cl clrb q1 qb1 vdd vss det_dffr
+xbit1 qb1 q0 cl clrb q1 qb1 vdd vss det_dffr
 xbit2 qb2 q1 cl clrb q2 qb2 vdd vss det_dffr
 xbit3 qb3 q2 cl clrb q3 qb3 vdd vss det_dffr
 xbit4 qb4 q3 cl clrb q4 qb4 vdd vss det_dffr
-xout0 qb0 code0 vdd vss det_inv
+xout0 q0 code0 vdd vss det_inv
 xout1 q1 code1 vdd vss det_inv
 xout2 q2 code2 vdd vss det_inv
 xout3 q3 code3 vdd vss det_inv
@@ -170,20 +194,26 @@ xerrout qberr err vdd vss det_inv
 * estimated wire loads
 cw_st st vss 3f $ estimated wire load
 cw_sp sp vss 2f $ estimated wire load
-cw_cl cl vss 5f $ estimated wire load
-cw_clrb clrb vss 4f $ estimated wire load
-cw_fsi fsi vss 1f $ estimated wire load
+cw_cl cl vss 6f $ estimated wire load
+cw_clrb clrb vss 5f $ estimated wire load
+cw_fsb fsb vss 1f $ estimated wire load
+cw_ffb ffb vss 1f $ estimated wire load
+cw_fftx fftx vss 1f $ estimated wire load
+cw_fsi fsi vss 4f $ estimated wire load, as ffi
+cw_fsx fsx vss 1f $ estimated wire load
 cw_ffi ffi vss 4f $ estimated wire load
-cw_ffd1 ffd1 vss 1f $ estimated wire load
-cw_ffd2 ffd2 vss 1f $ estimated wire load
 cw_std std vss 1f $ estimated wire load
 cw_stdb stdb vss 1f $ estimated wire load
 cw_s s vss 2f $ estimated wire load
 cw_det det vss 1f $ estimated wire load
 cw_e e vss 1f $ estimated wire load
 cw_eocn eocn vss 2f $ estimated wire load
+cw_eoci eoci vss 1f $ estimated wire load
+cw_eq1 eq1 vss 1f $ estimated wire load
+cw_ffn ffn vss 1f $ estimated wire load
 cw_cnt cnt vss 2f $ estimated wire load
 cw_qb0 qb0 vss 2f $ estimated wire load
+cw_q0 q0 vss 2f $ estimated wire load
 cw_q1 q1 vss 2f $ estimated wire load
 cw_q2 q2 vss 2f $ estimated wire load
 cw_q3 q3 vss 2f $ estimated wire load

@@ -52,6 +52,13 @@ def step(time, at, until=np.inf):
     return VDD * ((time >= at) & (time < until)).astype(float)
 
 
+def ramp_pulse(time, at, until, edge=100e-12):
+    """A pulse with linear edges whose 50% crossings are exactly at and until."""
+    rise = np.clip((time - at) / edge + 0.5, 0.0, 1.0)
+    fall = np.clip((time - until) / edge + 0.5, 0.0, 1.0)
+    return VDD * (rise - fall)
+
+
 def conversion_run(codes, intervals_ns=measure.INTERVALS_NS, current_ma=0.5,
                    eoc_hold=True, ts_ns=2.0, bad_bit=None):
     """A run with one conversion a slot; each slot's counter shows its code."""
@@ -266,84 +273,329 @@ def test_command_fails_without_a_run(tmp_path, capsys):
     assert "no such raw file" in capsys.readouterr().err
 
 
-# EDGES
+# PULSED CONVERSIONS
 
-def edges_run(codes, order_flag=1, hold_drift=0, false_flag_slot=None):
-    """Seven conversions, STOP leading START, then a held conversion."""
-    slot = 100e-9
-    intervals = list(measure.EDGE_INTERVALS_NS)
-    slots = len(intervals) + 2
-    hold_tail = 300e-9
-    time = np.arange(0.0, slot * slots + hold_tail, 4e-12)
+SLOT = 40e-9
+PRESET = 31
+
+
+def pulsed_run(codes, intervals_ns, lead_ns=None, settle_ns=2.0, eoc_ns=25.0,
+               order_flag=1, false_flag_slot=None, missing_eoc_slot=None,
+               late_slot=None, trim_code=11, done=True):
+    """Conversions of 1 ns START and STOP pulses, one a slot, each ended by clr.
+
+    The code settles settle_ns before eoc rises (after it, if negative) and is
+    preset while clr is high. With lead_ns, a last slot has STOP leading START.
+    """
+    slots = len(intervals_ns) + (lead_ns is not None)
+    time = np.arange(0.0, SLOT * slots + 2e-9, 4e-12)
     waves = {name: np.zeros_like(time) for name in
-             ("start", "stop", "eoc", "err", *measure.CODE_BITS)}
+             ("start", "stop", "eoc", "err", "fs", "ff", *measure.CODE_BITS)}
+    clr = np.full_like(time, VDD)
 
     def show(code, t_from, t_to):
         for position, name in enumerate(measure.CODE_BITS):
             if code >> (4 - position) & 1:
                 waves[name] += step(time, t_from, t_to)
 
-    for k, (code, interval) in enumerate(zip(codes, intervals)):
-        t0 = k * slot + 10e-9
-        t_end = k * slot + 90e-9
-        waves["start"] += step(time, t0, t_end)
-        waves["stop"] += step(time, t0 + interval * 1e-9, t_end)
-        waves["eoc"] += step(time, t0 + 40e-9, t_end)
-        show(code, t0 + 40e-9, t_end)
-        if k == false_flag_slot:
-            waves["err"] += step(time, t0 + 1e-9, t_end)
-
-    t0 = len(intervals) * slot + 10e-9
-    waves["stop"] += step(time, t0, t0 + 80e-9)
-    waves["start"] += step(time, t0 + 0.5e-9, t0 + 80e-9)
-    if order_flag:
-        waves["err"] += step(time, t0 + 1e-9, t0 + 80e-9)
-
-    t0 = (len(intervals) + 1) * slot + 10e-9
-    waves["start"] += step(time, t0, t0 + 60e-9)
-    waves["stop"] += step(time, t0 + 0.75e-9, t0 + 60e-9)
-    waves["eoc"] += step(time, t0 + 30e-9, time[-1] + 1)
-    show(7, t0 + 30e-9, t0 + 200e-9)
-    show(7 + hold_drift, t0 + 200e-9, time[-1] + 1)
-
-    vectors = {"time": time}
+    for k in range(slots):
+        t_slot = k * SLOT
+        t_release = t_slot + 1e-9
+        t_clear = t_slot + SLOT - 4e-9
+        clr[(time >= t_release) & (time < t_clear)] = 0.0
+        t0 = t_slot + 3e-9
+        t_eoc = t0 + eoc_ns * 1e-9
+        show(PRESET, t_slot, t_release + 1e-9)
+        show(PRESET, t_clear, t_slot + SLOT)
+        if k < len(intervals_ns):
+            waves["start"] += ramp_pulse(time, t0, t0 + 1e-9)
+            t_stop = t0 + intervals_ns[k] * 1e-9
+            waves["stop"] += ramp_pulse(time, t_stop, t_stop + 1e-9)
+            settle = -1.0 if k == late_slot else settle_ns
+            t_code = t_eoc - settle * 1e-9
+            show(PRESET, t_release + 1e-9, t_code)
+            show(codes[k], t_code, t_clear)
+            if k != missing_eoc_slot:
+                waves["eoc"] += step(time, t_eoc, t_clear)
+            waves["fs"] += square(time, t0 + 1.8e-9, 2e-9, stop=t_eoc)
+            waves["ff"] += square(time, t_stop + 1.7e-9, 1.9e-9, stop=t_eoc)
+            if k == false_flag_slot:
+                waves["err"] += step(time, t_stop, t_clear)
+        else:
+            waves["stop"] += ramp_pulse(time, t0, t0 + 1e-9)
+            t_start = t0 + lead_ns * 1e-9
+            waves["start"] += ramp_pulse(time, t_start, t_start + 1e-9)
+            show(PRESET, t_release + 1e-9, t_eoc - 2e-9)
+            show(0, t_eoc - 2e-9, t_clear)
+            waves["eoc"] += step(time, t_eoc, t_clear)
+            if order_flag:
+                waves["err"] += step(time, t0 + 0.3e-9, t_clear)
+    vectors = {"time": time, "v(clr)": clr}
     vectors.update({f"v({name})": wave for name, wave in waves.items()})
+    vectors["v(done)"] = np.full_like(time, VDD if done else 0.0)
+    for position, name in enumerate(measure.TRIM_BITS):
+        level = VDD if trim_code >> (4 - position) & 1 else 0.0
+        vectors[f"v({name})"] = np.full_like(time, level)
     return vectors
 
 
-EDGE_CODES = [0, 0, 9, 10, 10, 18, 19]
+def hold_run(code=7, drift=0, idle_s=10.05e-6, after_s=10.05e-6, eoc_kept=True):
+    """One conversion of 0.75 ns after idle_s of armed idle, run on for after_s after eoc.
+
+    The code moves by drift 5 us after eoc, and eoc falls 1 us after it rose
+    unless eoc_kept.
+    """
+    t_release = 5e-9
+    t0 = t_release + idle_s
+    t_eoc = t0 + 20e-9
+    t_end = t_eoc + after_s
+    time = np.concatenate([np.arange(0.0, t0 - 10e-9, 1e-9),
+                           np.arange(t0 - 10e-9, t_eoc + 100e-9, 4e-12),
+                           np.arange(t_eoc + 100e-9, t_end, 1e-9)])
+    waves = {"v(clr)": VDD * (time < t_release),
+             "v(start)": step(time, t0, t0 + 1e-9),
+             "v(stop)": step(time, t0 + 0.75e-9, t0 + 1.75e-9),
+             "v(eoc)": step(time, t_eoc, np.inf if eoc_kept else t_eoc + 1e-6),
+             "v(err)": np.zeros_like(time),
+             "v(fs)": square(time, t0 + 1.8e-9, 2e-9, stop=t_eoc)}
+    for position, name in enumerate(measure.CODE_BITS):
+        early = code >> (4 - position) & 1
+        late = (code + drift) >> (4 - position) & 1
+        waves[f"v({name})"] = VDD * (early * ((time >= t_eoc - 2e-9) & (time < t_eoc + 5e-6))
+                                     + late * (time >= t_eoc + 5e-6))
+    waves["time"] = time
+    return waves
+
+
+def test_pulsed_conversions_end_at_clr(tmp_path):
+    write_raw(tmp_path / "a.raw", pulsed_run([2, 9], (0.25, 0.95)))
+    data = measure.read_raw(tmp_path / "a.raw")
+    first, second = measure.find_pulsed_conversions(data, VDD)
+    assert measure.interval_ns(first) == pytest.approx(0.25, abs=1e-4)
+    assert first["end"] == pytest.approx(SLOT - 4e-9, abs=5e-12)
+    assert second["eoc"] == pytest.approx(SLOT + 28e-9, abs=5e-12)
+
+
+def test_code_read_at_eoc_catches_a_late_code(tmp_path):
+    write_raw(tmp_path / "a.raw", pulsed_run([2, 9, 12], (0.25, 0.95, 1.25), late_slot=1))
+    data = measure.read_raw(tmp_path / "a.raw")
+    rows = measure.conversion_codes(data, measure.find_pulsed_conversions(data, VDD),
+                                    (0.25, 0.95, 1.25), VDD)
+    assert [row["code"] for row in rows] == [2, 9, 12]
+    assert [row["late"] for row in rows] == [False, True, False]
+    assert rows[0]["margin"] == pytest.approx(2e-9, abs=10e-12)
+    assert rows[1]["margin"] == pytest.approx(-1e-9, abs=10e-12)
+
+
+def test_undecided_bit_at_eoc_is_a_mismatch(tmp_path):
+    run = pulsed_run([2], (0.25,))
+    conversion_eoc = 3e-9 + 25e-9
+    at = np.abs(run["time"] - conversion_eoc) < 20e-12
+    run["v(code2)"][at] = VDD / 2
+    write_raw(tmp_path / "a.raw", run)
+    data = measure.read_raw(tmp_path / "a.raw")
+    rows = measure.conversion_codes(data, measure.find_pulsed_conversions(data, VDD),
+                                    (0.25,), VDD)
+    assert rows[0]["late"]
+
+
+def test_missing_eoc_fails(tmp_path):
+    write_raw(tmp_path / "a.raw", pulsed_run([2, 9], (0.25, 0.95), missing_eoc_slot=1))
+    data = measure.read_raw(tmp_path / "a.raw")
+    with pytest.raises(MeasureError, match="no eoc in the conversion of 0.95"):
+        measure.conversion_codes(data, measure.find_pulsed_conversions(data, VDD),
+                                 (0.25, 0.95), VDD)
+
+
+def test_conversion_without_clr_release_fails(tmp_path):
+    run = pulsed_run([2], (0.25,))
+    run["v(clr)"] = np.full_like(run["time"], VDD)
+    write_raw(tmp_path / "a.raw", run)
+    with pytest.raises(MeasureError, match="not released"):
+        measure.find_pulsed_conversions(measure.read_raw(tmp_path / "a.raw"), VDD)
+
+
+# EDGES
+
+EDGE_CODES = [0, 0, 2, 9, 10, 10, 12, 17, 19]
+
+
+def edges_files(tmp_path, codes=EDGE_CODES, **hold):
+    write_raw(tmp_path / "edges.raw",
+              pulsed_run(codes, measure.EDGE_INTERVALS_NS, lead_ns=measure.ORDER_LEAD_NS))
+    write_raw(tmp_path / "edges_hold.raw", hold_run(**hold))
+    return (measure.read_raw(tmp_path / "edges.raw"),
+            measure.read_raw(tmp_path / "edges_hold.raw"))
 
 
 def test_edges_known_answer(tmp_path):
-    write_raw(tmp_path / "edges.raw", edges_run(EDGE_CODES))
-    figures = measure.edges_figures(measure.read_raw(tmp_path / "edges.raw"), VDD)
+    figures = measure.edges_figures(*edges_files(tmp_path), VDD)
     assert figures["code_t20"] == 0
     assert figures["code_t1000"] == 10
+    assert figures["code_t1250"] == 12
     assert figures["err_t950_lsb"] == pytest.approx(-0.5, abs=0.05)
+    assert figures["err_t250_lsb"] == pytest.approx(-0.5, abs=0.05)
+    assert figures["err_t1800_lsb"] == pytest.approx(-1.0, abs=0.05)
+    assert figures["worst_err_lsb"] == pytest.approx(1.0, abs=0.05)
     assert figures["order_flag"] == 1
     assert figures["false_order_flags"] == 0
     assert figures["hold_code"] == 7
     assert figures["hold_drift_lsb"] == 0
     assert figures["hold_eoc"] == 1
+    assert figures["eoc_code_mismatches"] == 0
+    assert figures["eoc_margin_ns"] == pytest.approx(2.0, abs=0.02)
+    assert figures["period_ns"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["step_ps"] == pytest.approx(100.0, abs=1.0)
 
 
-def test_edges_catches_a_lost_code_and_flag(tmp_path):
+def test_edges_catches_lost_codes_and_flags(tmp_path):
     write_raw(tmp_path / "edges.raw",
-              edges_run(EDGE_CODES, order_flag=0, hold_drift=-2, false_flag_slot=3))
-    figures = measure.edges_figures(measure.read_raw(tmp_path / "edges.raw"), VDD)
+              pulsed_run(EDGE_CODES, measure.EDGE_INTERVALS_NS, lead_ns=measure.ORDER_LEAD_NS,
+                         order_flag=0, false_flag_slot=3, late_slot=4))
+    write_raw(tmp_path / "edges_hold.raw", hold_run(drift=-2, eoc_kept=False))
+    figures = measure.edges_figures(measure.read_raw(tmp_path / "edges.raw"),
+                                    measure.read_raw(tmp_path / "edges_hold.raw"), VDD)
     assert figures["order_flag"] == 0
     assert figures["false_order_flags"] == 1
     assert figures["hold_drift_lsb"] == -2
+    assert figures["hold_eoc"] == 0
+    assert figures["eoc_code_mismatches"] == 1
+    assert figures["eoc_margin_ns"] == pytest.approx(-1.0, abs=0.02)
+
+
+@pytest.mark.parametrize("late_slot", [0, len(measure.EDGE_INTERVALS_NS) - 1])
+def test_edges_worst_margin_in_both_orders(tmp_path, late_slot):
+    write_raw(tmp_path / "edges.raw",
+              pulsed_run(EDGE_CODES, measure.EDGE_INTERVALS_NS, lead_ns=measure.ORDER_LEAD_NS,
+                         late_slot=late_slot))
+    write_raw(tmp_path / "edges_hold.raw", hold_run())
+    figures = measure.edges_figures(measure.read_raw(tmp_path / "edges.raw"),
+                                    measure.read_raw(tmp_path / "edges_hold.raw"), VDD)
+    assert figures["eoc_code_mismatches"] == 1
+    assert figures["eoc_margin_ns"] == pytest.approx(-1.0, abs=0.02)
 
 
 def test_edges_wrap_at_the_top_is_a_large_error(tmp_path):
-    codes = EDGE_CODES[:-1] + [0]
-    write_raw(tmp_path / "edges.raw", edges_run(codes))
-    figures = measure.edges_figures(measure.read_raw(tmp_path / "edges.raw"), VDD)
+    figures = measure.edges_figures(*edges_files(tmp_path, EDGE_CODES[:-1] + [0]), VDD)
     assert figures["worst_err_lsb"] == pytest.approx(19.0, abs=0.05)
 
 
+def test_edges_short_hold_fails(tmp_path):
+    with pytest.raises(MeasureError, match="hold case waits"):
+        measure.edges_figures(*edges_files(tmp_path, after_s=5e-6), VDD)
+    with pytest.raises(MeasureError, match="hold case waits"):
+        measure.edges_figures(*edges_files(tmp_path, idle_s=2e-6), VDD)
+
+
 def test_edges_wrong_case_count_fails(tmp_path):
-    write_raw(tmp_path / "convert.raw", conversion_run([2, 7, 12, 18]))
+    write_raw(tmp_path / "edges.raw", pulsed_run([2, 7], (0.25, 0.75)))
+    write_raw(tmp_path / "edges_hold.raw", hold_run())
     with pytest.raises(MeasureError, match="expected"):
-        measure.edges_figures(measure.read_raw(tmp_path / "convert.raw"), VDD)
+        measure.edges_figures(measure.read_raw(tmp_path / "edges.raw"),
+                              measure.read_raw(tmp_path / "edges_hold.raw"), VDD)
+
+
+# SWEEP
+
+def sweep_codes(start_ns, top=(19, 19)):
+    """Codes of the sweep for code 10 beginning at start_ns, code 9 a step lower."""
+    codes = [10 if tin >= start_ns else 9 if tin >= start_ns - 0.1 else 8
+             for tin in measure.SWEEP_INTERVALS_NS]
+    return codes + list(top)
+
+
+SWEEP_COUNT = len(measure.SWEEP_INTERVALS_NS) + len(measure.TOP_INTERVALS_NS)
+
+
+def sweep_data(tmp_path, codes):
+    intervals = measure.SWEEP_INTERVALS_NS + measure.TOP_INTERVALS_NS
+    write_raw(tmp_path / "sweep.raw", pulsed_run(codes, intervals))
+    return measure.read_raw(tmp_path / "sweep.raw")
+
+
+def test_sweep_known_answer(tmp_path):
+    figures = measure.sweep_figures(sweep_data(tmp_path, sweep_codes(0.955, top=(18, 20))), VDD)
+    assert figures["code10_start_ns"] == 0.96
+    assert figures["sweep_decreases"] == 0
+    assert figures["sweep_steps"] == 2
+    assert figures["code_t1920"] == 18
+    assert figures["code_t1950"] == 20
+    assert figures["eoc_code_mismatches"] == 0
+
+
+def test_sweep_counts_a_decrease(tmp_path):
+    codes = sweep_codes(0.945)
+    position = measure.SWEEP_INTERVALS_NS.index(0.97)
+    codes[position] = 9
+    figures = measure.sweep_figures(sweep_data(tmp_path, codes), VDD)
+    assert figures["sweep_decreases"] == 1
+    assert figures["sweep_steps"] == 3
+    assert figures["code10_start_ns"] == 0.95
+
+
+def test_sweep_interval_off_its_setting_fails(tmp_path):
+    intervals = list(measure.SWEEP_INTERVALS_NS + measure.TOP_INTERVALS_NS)
+    intervals[5] += 0.005
+    write_raw(tmp_path / "sweep.raw", pulsed_run(sweep_codes(0.955), intervals))
+    with pytest.raises(MeasureError, match="expected 0.93 ns"):
+        measure.sweep_figures(measure.read_raw(tmp_path / "sweep.raw"), VDD)
+
+
+def test_sweep_start_outside_the_sweep_fails(tmp_path):
+    with pytest.raises(MeasureError, match="at or before the first"):
+        measure.sweep_figures(sweep_data(tmp_path, [10] * SWEEP_COUNT), VDD)
+    with pytest.raises(MeasureError, match="no swept interval"):
+        measure.sweep_figures(sweep_data(tmp_path, [9] * SWEEP_COUNT), VDD)
+
+
+# TRIM SEARCH RECORD
+
+def test_rtl_n_keep_is_read_from_the_source(tmp_path):
+    source = tmp_path / "trim.sv"
+    source.write_text("module m #(\n    parameter int N_KEEP = 163  // comment\n) ();\n")
+    assert measure.rtl_n_keep(source) == 163
+    source.write_text("module m ();\n")
+    with pytest.raises(MeasureError, match="no N_KEEP"):
+        measure.rtl_n_keep(source)
+    assert measure.rtl_n_keep() > 100
+
+
+def test_search_record_and_pins(tmp_path):
+    record = tmp_path / "search.txt"
+    record.write_text("n_keep 161\ntrim_code 11\n")
+    data = sweep_data(tmp_path, sweep_codes(0.955))
+    measure.check_search(measure.read_search(record), data, VDD, 161)
+    with pytest.raises(MeasureError, match="the trim logic up to 162"):
+        measure.check_search(measure.read_search(record), data, VDD, 162)
+    record.write_text("n_keep 161\ntrim_code 12\n")
+    with pytest.raises(MeasureError, match="trim pins read 11"):
+        measure.check_search(measure.read_search(record), data, VDD, 161)
+
+
+def test_garbled_or_missing_search_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no trim search record"):
+        measure.read_search(tmp_path / "absent.txt")
+    record = tmp_path / "search.txt"
+    record.write_text("n_keep 161\ntrim_code eleven\n")
+    with pytest.raises(MeasureError, match="garbled"):
+        measure.read_search(record)
+    record.write_text("n_keep 161\n")
+    with pytest.raises(MeasureError, match="no trim_code"):
+        measure.read_search(record)
+
+
+def test_command_runs_edges(tmp_path, capsys):
+    edges_files(tmp_path)
+    (tmp_path / "edges_search.txt").write_text(f"n_keep {measure.rtl_n_keep()}\ntrim_code 11\n")
+    assert measure.main(["edges", str(tmp_path), "--vdd", "1.8"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "code_t50 = 0" in lines
+    assert "eoc_code_mismatches = 0" in lines
+
+
+def test_command_fails_without_the_hold_run(tmp_path, capsys):
+    edges_files(tmp_path)
+    (tmp_path / "edges_hold.raw").unlink()
+    (tmp_path / "edges_search.txt").write_text(f"n_keep {measure.rtl_n_keep()}\ntrim_code 11\n")
+    assert measure.main(["edges", str(tmp_path), "--vdd", "1.8"]) == 1
+    assert "edges_hold.raw: no such raw file" in capsys.readouterr().err
