@@ -58,7 +58,7 @@ xmpcs2 sn pc pas2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 xmps3 pas3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpcs3 sn pc pas3 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmqc sn nq vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ copy of xmq
-* 4/2 units, 6 in the diode and 11 in the copy, scale the sum to 11/6 of
+* 4/2 units, 6 in the diode and 10 in the copy, scale the sum to 10/6 of
 * the xmns current. That ratio and the 12-unit sum diode below set the unit
 * current, chosen so that the drawn core keeps codes to spare at both ends
 * of the trim under mismatch at ss_cold and ff_hot.
@@ -78,7 +78,6 @@ xmnc_6 sum sn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 xmnc_7 sum sn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnc_8 sum sn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnc_9 sum sn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnc_10 sum sn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SUM DIODE
 * 12 DAC units as the diode, so each DAC unit carries a twelfth of the sum

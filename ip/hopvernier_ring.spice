@@ -5,27 +5,27 @@
 * channel charge sets the edge instead of the mirror current.
 
 * LAUNCH STAGE
-xpa n1 n5 vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58 $ sets the node charge and edge rate
+xpa n1 n5 vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ sets the node charge and edge rate
 xpe n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds n1 high while idle
-xna n1 n5 x1 vss sky130_fd_pr__nfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
-xne x1 en tail vss sky130_fd_pr__nfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58 $ full gate drive, small series drop
+xna n1 n5 x1 vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xne x1 en tail vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ full gate drive, small series drop
 
 * INVERTERS
 * same switch sizes as the launch stage, so every node carries the same charge
-xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
-xn2 n2 n1 tail vss sky130_fd_pr__nfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
-xp3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
-xn3 n3 n2 tail vss sky130_fd_pr__nfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
-xp4 n4 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
-xn4 n4 n3 tail vss sky130_fd_pr__nfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
-xp5 n5 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
-xn5 n5 n4 tail vss sky130_fd_pr__nfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
+xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xn2 n2 n1 tail vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xp3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xn3 n3 n2 tail vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xp4 n4 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xn4 n4 n3 tail vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xp5 n5 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xn5 n5 n4 tail vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * TAIL KEEPER
 * While the ring is stopped, a replica of one pull-up carries the unit current,
 * so the tail stays near its running level and the units stay in saturation.
-xk1 k1 en vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
-xk2 tail tail k1 vdd sky130_fd_pr__pfet_01v8 w=14.5 l=0.15 ad=4.205 as=4.205 pd=29.58 ps=29.58
+xk1 k1 en vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xk2 tail tail k1 vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * OUTPUT BUFFERS
 * n5 swings from the tail to vdd, so the first stage is a pull-up against a

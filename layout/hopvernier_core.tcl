@@ -571,7 +571,7 @@ proc row_finish {x0 x1 {spans {}}} {
 # input line and output line, a track of one common length between vss
 # shields, and a tap line down to the n5 row. Two taps feed the output
 # buffers and three end in free slots.
-set ring_w 14.5                  ;# ring switch width, sets the node charge
+set ring_w 13                  ;# ring switch width, sets the node charge
 
 set block(buffer) {
     {{P1 4 0.15 N vdd A}    {N1 4 1 vg vss A}}
