@@ -39,8 +39,11 @@ xip3 out o2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xin3 out o2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * The same buffer on n2, whose falling edge comes two stages (a fifth of the
-* period) after that of n5. The detector takes its deliberate ff delay from
-* here, so the delay follows the trimmed period rather than the process.
+* period) after that of n5. It was drawn for the detector's deliberate ff
+* delay, but sampling on it wraps every Tin above about 1.75 ns, so the
+* detector only loads it with a dummy. It stays until the next layout
+* revision, because it loads n2 and the trim, the offset and the drawn core
+* are all set with it in place.
 xlp l1 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xbp
 xln l1 vg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xbn
 xlm l1 vg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
