@@ -173,25 +173,32 @@ are what was left.
      - Numerical noise: Tin from 0.64 to 0.76 ns in 20 ps steps read 7, 7,
        6, 7, 8, 7, 8 at the whole-circuit decks' settings.
      - high
-     - reltol 1e-4 and a bounded time step in every whole-circuit deck.
-     - The own row of the ``sweep`` bench: a 20 ps sweep across two code
-       transitions at every corner, codes never decrease.
+     - reltol 1e-4 and a 20 ps bound in the edges and sweep decks. The
+       convert deck has a 200 ps bound and the KLU solver at the default
+       reltol, because at 1e-4 it took 29.1 minutes a corner against 13.9
+       with the same trim code and codes within 0.5 LSB
+       (``doc/failures/convert-tolerance-cost.md``); its rows allow 2 LSB.
+     - The own rows ``sweep_monotonic`` and ``sweep_transitions`` of the
+       ``sweep`` bench: Tin from 0.84 to 1.00 ns in 20 ps steps, two code
+       transitions, codes never decrease, at every corner.
    * - C3
      - With START held high for 20 ns, Tin = 1.85 ns gave no eoc, and the
        rings ran as long as the inputs stayed high.
      - medium
      - Edge-set launch latches inside the core, identical on both paths,
        cleared by clr or eoc inside the (latch AND done) term.
-     - ``edges`` with START and STOP pulses 1 ns wide at every corner, with
-       ``near_zero_t20`` and ``near_zero_t50``.
+     - ``edges`` with START and STOP pulses 1 ns wide at every corner: own
+       rows ``pulsed_t250`` and ``pulsed_t1250``, with ``near_zero_t20``,
+       ``near_zero_t50`` and ``range_ends``.
    * - C4
      - The ripple counter settled up to 0.47 ns (tt) and 1.14 ns (ss_cold)
        after eoc rose, so a code latched on eoc was wrong in 14 of 51
        conversions.
      - medium
-     - eoc rises only after the counter has settled.
-     - Own rows of ``edges`` and ``sweep``: the code at the rising edge of
-       eoc equals the final code in every conversion.
+     - eoc leaves through two static flip-flops, about 1.5 fast periods
+       after the internal latch.
+     - Own rows ``code_at_eoc_edges`` and ``code_at_eoc_sweep``: the code at
+       the rising edge of eoc equals the final code in every conversion.
    * - C5
      - In 10 mismatch samples ff_hot trimmed to code 0 twice and ss_cold to
        code 31 once.
@@ -236,11 +243,14 @@ are what was left.
      - The transitions sat at -2.5, -34 and -94.5 ps plus step x code at
        ff_hot, tt and ss_cold, so at ss_cold Tin of 1.92 to 2.00 ns read 0.
      - high
-     - The detector's deliberate delay of the ff path comes from the fast
-       ring's second tap, two stages after its output, so it follows the
-       trimmed period.
-     - Own rows of ``sweep``: codes at 1.92 and 1.95 ns read 18 to 20, and
-       code 10 begins between 0.94 and 0.99 ns.
+     - fs and ff pass through matched buffers into equal loads, and a dummy
+       inverter on the ff path sets the start of code 10, so the fixed
+       offset varies by about 20 ps over the corners. The planned ring tap
+       was drawn and tried, and wrapped every Tin above about 1.75 ns
+       (``doc/failures/detector-late-tap-wrap.md``); it stays drawn, loaded
+       by dummies.
+     - Own rows of ``sweep``: ``top_t1920`` and ``top_t1950`` (18 to 20) and
+       ``code10_start`` (0.94 to 0.99 ns, 10 ps sweep).
 
 Review of the changed plan
 --------------------------
