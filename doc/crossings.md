@@ -8,9 +8,9 @@ The supply crossings used `signoff sim signoff/hopvernier.toml step --corner COR
 
 | Case | Trim code | Trimmed Ts (ns) | Step (ps) | Untrimmed Ts at code 16 (ns) |
 |---|---|---|---|---|
-| ss, -40 C, 1.98 V, resistors high | 21 | 2.002 | 101.1 | 2.226 |
-| ff, 85 C, 1.62 V, resistors low | 5 | 2.013 | 96.9 | 1.522 |
-| ss, -40 C, 1.62 V, resistors low | 12 | 1.999 | 102.7 | 1.811 |
-| ff, 85 C, 1.98 V, resistors high | 14 | 1.979 | 95.6 | 1.892 |
+| ss, -40 C, 1.98 V, resistors high | 21 | 2.008 | 101.9 | 2.233 |
+| ff, 85 C, 1.62 V, resistors low | 5 | 2.023 | 97.4 | 1.529 |
+| ss, -40 C, 1.62 V, resistors low | 12 | 2.002 | 100.4 | 1.814 |
+| ff, 85 C, 1.98 V, resistors high | 14 | 1.991 | 96.4 | 1.903 |
 
 Every case trims inside the code range and meets the step row. All four lie between the locked corners ss_cold (code 24) and ff_hot (code 4), so the locked corners set the range.
