@@ -23,7 +23,7 @@ The convert and edges benches ran once at the two supply crossings with `signoff
 |---|---|---|---|
 | ss, -40 C, 1.98 V | convert | 21 | codes 2, 7, 12, 18 at 0.25, 0.75, 1.25, 1.85 ns, worst error 0.50 LSB, trimmed period 2.013 ns |
 | ff, 85 C, 1.62 V | convert | 5 | codes 3, 8, 13, 19, worst error 0.50 LSB, trimmed period 2.012 ns |
-| ss, -40 C, 1.98 V | edges | see the run | every edges row met: codes 0 and 0 at 0.02 and 0.05 ns, worst error 1.00 LSB, err set with STOP first and clear otherwise, code and eoc held over 10 us, 1 ns pulses within 0.5 LSB, no code change at eoc |
-| ff, 85 C, 1.62 V | edges | see the run | every edges row met, worst error 1.00 LSB, the rest as above |
+| ss, -40 C, 1.98 V | edges | 21 | every edges row met: codes 0 and 0 at 0.02 and 0.05 ns, worst error 1.00 LSB, err set with STOP first and clear otherwise, code and eoc held over 10 us, 1 ns pulses within 0.5 LSB, no code change at eoc |
+| ff, 85 C, 1.62 V | edges | 5 | every edges row met, worst error 1.00 LSB, the rest as above |
 
 No block stopped working or missed a row at the crossings, so none was mended and no crossing row was added.
