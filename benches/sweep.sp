@@ -5,32 +5,36 @@ hopvernier whole circuit: a fine sweep where code 10 begins, and the top of the 
 * SCHEDULE
 * Each conversion has its own slot. clr falls as the slot begins, START rises
 * t_arm later, and clr rises t_clear before the slot ends. START and STOP are
-* 1 ns pulses, which the core's launch latches hold. The sweep runs from 0.84
-* to 1.00 ns in 20 ps steps, with the 10 ps points from 0.93 ns on, in short
-* slots. The top two intervals get long slots. The first slot begins after the
-* window of the trim search's trials, so a trial sees clr high and START and
-* STOP low.
+* 1 ns pulses, which the core's launch latches hold. The sweep runs from 0.80
+* to 1.04 ns in 20 ps steps, more than two code steps, with 10 ps points from
+* 0.93 to 0.99 ns, in short slots. The top two intervals get long slots.
+* The first slot begins after the window of the trim search's trials, so a
+* trial sees clr high and START and STOP low.
 .param t_edge = 100p
 .param t_width = 1n
 .param t_arm = 2n
 .param t_clear = 3n
 .param t_short = 36n
 .param t_long = 54n
-.param tin1 = 0.84n
-.param tin2 = 0.86n
-.param tin3 = 0.88n
-.param tin4 = 0.90n
-.param tin5 = 0.92n
-.param tin6 = 0.93n
-.param tin7 = 0.94n
-.param tin8 = 0.95n
-.param tin9 = 0.96n
-.param tin10 = 0.97n
-.param tin11 = 0.98n
-.param tin12 = 0.99n
-.param tin13 = 1.00n
-.param tin14 = 1.92n
-.param tin15 = 1.95n
+.param tin1 = 0.80n
+.param tin2 = 0.82n
+.param tin3 = 0.84n
+.param tin4 = 0.86n
+.param tin5 = 0.88n
+.param tin6 = 0.90n
+.param tin7 = 0.92n
+.param tin8 = 0.93n
+.param tin9 = 0.94n
+.param tin10 = 0.95n
+.param tin11 = 0.96n
+.param tin12 = 0.97n
+.param tin13 = 0.98n
+.param tin14 = 0.99n
+.param tin15 = 1.00n
+.param tin16 = 1.02n
+.param tin17 = 1.04n
+.param tin18 = 1.92n
+.param tin19 = 1.95n
 .param s1 = 12n
 .param s2 = {s1 + t_short}
 .param s3 = {s2 + t_short}
@@ -45,8 +49,12 @@ hopvernier whole circuit: a fine sweep where code 10 begins, and the top of the 
 .param s12 = {s11 + t_short}
 .param s13 = {s12 + t_short}
 .param s14 = {s13 + t_short}
-.param s15 = {s14 + t_long}
-.param t_end = {s15 + t_long}
+.param s15 = {s14 + t_short}
+.param s16 = {s15 + t_short}
+.param s17 = {s16 + t_short}
+.param s18 = {s17 + t_short}
+.param s19 = {s18 + t_long}
+.param t_end = {s19 + t_long}
 .csparam vsupply = {vdd}
 .csparam run_time = {t_end}
 
@@ -66,7 +74,11 @@ vstart start_source 0 pwl(0 0
 + {s12+t_arm} 0 {s12+t_arm+t_edge} {vdd} {s12+t_arm+t_width} {vdd} {s12+t_arm+t_width+t_edge} 0
 + {s13+t_arm} 0 {s13+t_arm+t_edge} {vdd} {s13+t_arm+t_width} {vdd} {s13+t_arm+t_width+t_edge} 0
 + {s14+t_arm} 0 {s14+t_arm+t_edge} {vdd} {s14+t_arm+t_width} {vdd} {s14+t_arm+t_width+t_edge} 0
-+ {s15+t_arm} 0 {s15+t_arm+t_edge} {vdd} {s15+t_arm+t_width} {vdd} {s15+t_arm+t_width+t_edge} 0)
++ {s15+t_arm} 0 {s15+t_arm+t_edge} {vdd} {s15+t_arm+t_width} {vdd} {s15+t_arm+t_width+t_edge} 0
++ {s16+t_arm} 0 {s16+t_arm+t_edge} {vdd} {s16+t_arm+t_width} {vdd} {s16+t_arm+t_width+t_edge} 0
++ {s17+t_arm} 0 {s17+t_arm+t_edge} {vdd} {s17+t_arm+t_width} {vdd} {s17+t_arm+t_width+t_edge} 0
++ {s18+t_arm} 0 {s18+t_arm+t_edge} {vdd} {s18+t_arm+t_width} {vdd} {s18+t_arm+t_width+t_edge} 0
++ {s19+t_arm} 0 {s19+t_arm+t_edge} {vdd} {s19+t_arm+t_width} {vdd} {s19+t_arm+t_width+t_edge} 0)
 vstop stop_source 0 pwl(0 0
 + {s1+t_arm+tin1} 0 {s1+t_arm+tin1+t_edge} {vdd} {s1+t_arm+tin1+t_width} {vdd} {s1+t_arm+tin1+t_width+t_edge} 0
 + {s2+t_arm+tin2} 0 {s2+t_arm+tin2+t_edge} {vdd} {s2+t_arm+tin2+t_width} {vdd} {s2+t_arm+tin2+t_width+t_edge} 0
@@ -82,7 +94,11 @@ vstop stop_source 0 pwl(0 0
 + {s12+t_arm+tin12} 0 {s12+t_arm+tin12+t_edge} {vdd} {s12+t_arm+tin12+t_width} {vdd} {s12+t_arm+tin12+t_width+t_edge} 0
 + {s13+t_arm+tin13} 0 {s13+t_arm+tin13+t_edge} {vdd} {s13+t_arm+tin13+t_width} {vdd} {s13+t_arm+tin13+t_width+t_edge} 0
 + {s14+t_arm+tin14} 0 {s14+t_arm+tin14+t_edge} {vdd} {s14+t_arm+tin14+t_width} {vdd} {s14+t_arm+tin14+t_width+t_edge} 0
-+ {s15+t_arm+tin15} 0 {s15+t_arm+tin15+t_edge} {vdd} {s15+t_arm+tin15+t_width} {vdd} {s15+t_arm+tin15+t_width+t_edge} 0)
++ {s15+t_arm+tin15} 0 {s15+t_arm+tin15+t_edge} {vdd} {s15+t_arm+tin15+t_width} {vdd} {s15+t_arm+tin15+t_width+t_edge} 0
++ {s16+t_arm+tin16} 0 {s16+t_arm+tin16+t_edge} {vdd} {s16+t_arm+tin16+t_width} {vdd} {s16+t_arm+tin16+t_width+t_edge} 0
++ {s17+t_arm+tin17} 0 {s17+t_arm+tin17+t_edge} {vdd} {s17+t_arm+tin17+t_width} {vdd} {s17+t_arm+tin17+t_width+t_edge} 0
++ {s18+t_arm+tin18} 0 {s18+t_arm+tin18+t_edge} {vdd} {s18+t_arm+tin18+t_width} {vdd} {s18+t_arm+tin18+t_width+t_edge} 0
++ {s19+t_arm+tin19} 0 {s19+t_arm+tin19+t_edge} {vdd} {s19+t_arm+tin19+t_width} {vdd} {s19+t_arm+tin19+t_width+t_edge} 0)
 vclear clr_source 0 pwl(0 {vdd}
 + {s1} {vdd} {s1+t_edge} 0 {s2-t_clear} 0 {s2-t_clear+t_edge} {vdd}
 + {s2} {vdd} {s2+t_edge} 0 {s3-t_clear} 0 {s3-t_clear+t_edge} {vdd}
@@ -98,7 +114,11 @@ vclear clr_source 0 pwl(0 {vdd}
 + {s12} {vdd} {s12+t_edge} 0 {s13-t_clear} 0 {s13-t_clear+t_edge} {vdd}
 + {s13} {vdd} {s13+t_edge} 0 {s14-t_clear} 0 {s14-t_clear+t_edge} {vdd}
 + {s14} {vdd} {s14+t_edge} 0 {s15-t_clear} 0 {s15-t_clear+t_edge} {vdd}
-+ {s15} {vdd} {s15+t_edge} 0 {t_end-t_clear} 0 {t_end-t_clear+t_edge} {vdd})
++ {s15} {vdd} {s15+t_edge} 0 {s16-t_clear} 0 {s16-t_clear+t_edge} {vdd}
++ {s16} {vdd} {s16+t_edge} 0 {s17-t_clear} 0 {s17-t_clear+t_edge} {vdd}
++ {s17} {vdd} {s17+t_edge} 0 {s18-t_clear} 0 {s18-t_clear+t_edge} {vdd}
++ {s18} {vdd} {s18+t_edge} 0 {s19-t_clear} 0 {s19-t_clear+t_edge} {vdd}
++ {s19} {vdd} {s19+t_edge} 0 {t_end-t_clear} 0 {t_end-t_clear+t_edge} {vdd})
 rstart start_source start 50
 rstop stop_source stop 50
 rclear clr_source clr 50

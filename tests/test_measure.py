@@ -535,7 +535,7 @@ def test_sweep_counts_a_decrease(tmp_path):
 
 def test_sweep_interval_off_its_setting_fails(tmp_path):
     intervals = list(measure.SWEEP_INTERVALS_NS + measure.TOP_INTERVALS_NS)
-    intervals[5] += 0.005
+    intervals[intervals.index(0.93)] += 0.005
     write_raw(tmp_path / "sweep.raw", pulsed_run(sweep_codes(0.955), intervals))
     with pytest.raises(MeasureError, match="expected 0.93 ns"):
         measure.sweep_figures(measure.read_raw(tmp_path / "sweep.raw"), VDD)

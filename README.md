@@ -3,70 +3,133 @@
 hopvernier is a trimmed-bias, start-gated vernier time-to-digital core on SKY130. It turns the interval between a START and a STOP rising edge, up to one slow-ring period of 2.00 ns, into a 5-bit code of 100 ps steps. START launches a slow ring and STOP a fast ring. Both rings take their current from one trimmed reference through one array of matched mirror units, so the ratio of the two periods is set by unit counts and matching, and one trim of the reference at start-up sets the slow period, and with it the step, at every corner.
 
 ```
-                         trim[4:0]
- clk_ref, rst_n --> [hopvernier_trim, SV] <-------------- fs (trim count) ------+
-                         | cal, done                                    |
- vdd --> [hopvernier_reference]  |  --iref--> [hopvernier_core                          |
-          beta multiplier|             mirror array --32 u--> slow ring --fs--+--> [hopvernier_detector] --> code[4:0], eoc, err
-          + CTAT leg,    +-----------> launch gates --34 u--> fast ring --ff--+         ^
-          start-up,        start ---> (start AND done) OR cal                           clr, start, stop
-          5-bit trim DAC   stop  ---> (stop AND done) OR 0
+                           trim[4:0]
+ clk_ref, rst_n --> [hopvernier_trim, SV] <------------- fs (trim count) --------+
+                           | cal, done                                           |
+ vdd --> [hopvernier_reference] --iref--> [hopvernier_core                       |
+          beta multiplier + CTAT leg,      edge latches, AO21 launch gates       |
+          start-up, 5-bit trim DAC         mirror array --32 u--> slow ring --fs, fsd --+--> [hopvernier_detector] --> code[4:0], eoc, err
+                                                        --34 u--> fast ring --ff, ffd --+           ^
+              start, stop --> edge latches (set by the edge, cleared by clr or eoc) --startl, stopl-+  clr
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| hopvernier_reference | `ip/hopvernier_reference.spice` | beta multiplier on res_high_po with a CTAT leg, start-up, Iout = Iu (32 + code) |
-| hopvernier_core | `ip/hopvernier_core.spice`, `ip/hopvernier_mirror_array.spice`, `ip/hopvernier_ring.spice` | cascode mirror array (8 masters, 32 slow units, 34 fast units, dummies), two identical tail-fed rings, AO21 launch gates, buffers |
+| hopvernier_reference | `ip/hopvernier_reference.spice` | beta multiplier on res_high_po with a CTAT leg, start-up, trim DAC Iout = Iu (22 + code) |
+| hopvernier_core | `ip/hopvernier_core.spice`, `ip/hopvernier_mirror_array.spice`, `ip/hopvernier_ring.spice`, drawn by `layout/hopvernier_core.tcl` | input buffers, edge-set launch latches, AO21 launch gates, cascode bias, mirror array (8 masters, 32 slow units, 34 fast units, 44 dummies), two identical tail-fed rings with two output taps each |
 | hopvernier_detector | `ip/hopvernier_detector.spice` | three TSPC flip-flops, range flag, order flag, static eoc latch, 5-bit static counter with preset |
 | hopvernier_trim | `rtl/hopvernier_trim.sv` | successive-approximation trim search, run in ngspice through d_cosim and Icarus |
 | hopvernier | `ip/hopvernier.spice` | top level, included by the benches |
 
 The rings have no per-stage starving devices. All five stages of a ring pull down into one tail node that its array units sink directly, because separate starving devices large enough for matching dump their channel charge into the ring nodes (see `doc/failures/core-starving-charge-dump.md`). The period then goes as about I^-0.85, so the units are split 32 to 34 instead of 19 to 20.
 
+The core is the drawn block. Its layout is one Magic script built from the kit's device generators: the units sit in a common-centroid grid with a full ring of dummies, and one ring cell is placed twice, mirrored about the array's axis, so every ring node carries the same extracted capacitance on both rings (`doc/layout.md`). Every bench simulates the extracted core; the reference and the detector are still schematics with estimated wire loads.
+
+## Pins
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, 0 V | one supply for every block |
+| start | in | CMOS, 0 to vdd | rising edge launches the slow ring; any pulse of 1 ns or more converts |
+| stop | in | CMOS, 0 to vdd | rising edge launches the fast ring; any pulse of 1 ns or more converts |
+| clr | in | CMOS, active high | clears the detector and the launch latches; low arms them |
+| clk_ref | in | CMOS, 50 MHz | clock of the start-up trim |
+| rst_n | in | CMOS, active low | release starts a trim |
+| done | out | CMOS | trim finished, START and STOP enabled |
+| code[4:0] | out | CMOS | the interval in steps of Ts - Tf, valid at the rising edge of eoc and held until clr |
+| eoc | out | CMOS | end of conversion |
+| err | out | CMOS | STOP rose before START, code not valid |
+
+trim[4:0], cal and fs run between hopvernier_trim and the analog blocks and are not pins of the IP.
+
+A conversion goes as follows. After power-up, rst_n is released once the supply has been stable for 2 us, and the trim takes 250 clk_ref cycles (5 us) until done rises. With clr high the detector and the latches are cleared; clr low arms them. The rising edge of START sets the slow latch and launches the slow ring, the rising edge of STOP sets the fast latch and launches the fast ring, and eoc rises once the counter has settled. eoc also clears the latches, which stops both rings, so the code and eoc hold in static storage until clr rises again.
+
+## Set-up and use
+
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Two commands do all the set-up on a fresh machine:
+
+```
+make convert    # one whole-circuit conversion at tt: builds the Python environment, the trim logic and the drawn core, prints the trim code and the four codes
+make test       # the pytest tests that CI runs
+```
+
+`make convert` runs one ngspice job of 14 to 18 minutes (measured on this machine at tt), after about a minute of set-up. It prints every figure of the convert bench (trim_code, the codes and errors of Tin = 0.25, 0.75, 1.25 and 1.85 ns, the trimmed period and the conversion power).
+
+`signoff run signoff/hopvernier.toml` and `signoff run signoff/hopvernier_core.toml` run every check of the two configurations. Each writes its table to `build/signoff/NAME/spec/table.md` and its figures to `build/signoff/NAME/report.json`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
+
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 5720968 (29 minutes 47 seconds on 8 cores). They are copied from the `spec/table.md` that `signoff run` wrote, and every one is from the schematic with estimated wire loads, since no block is drawn yet. The verdict was `SIGNOFF OPEN`, with 20 of 28 rows met and the rest on the pending list.
+All figures below come from one run of `.ci/run` on a clean clone of commit 129be13, with an empty HOME: 23 minutes of wall time on 8 cores and 156 minutes of simulation added up over its 74 runs (the three longest: convert at ss_cold 21.2, ff_hot 20.8 and tt 19.5 minutes). They are copied from the `spec/table.md` files that `signoff run` wrote. In that run `signoff run signoff/hopvernier_core.toml` ended `SIGNOFF PASS`, and `signoff run signoff/hopvernier.toml` ended `SIGNOFF FAIL` on one own row, `sweep_transitions` at tt, which the widened sweep after that commit addresses (see below). Every bench simulates the core from its layout (capacitance only, the drawn core); the reference and the detector are schematics with estimated wire loads.
 
-| Row | Limit | Worst | Corner | Status |
-|---|---|---|---|---|
-| Conversion error, worst of four, typical | at most 2 LSB | 0.50 LSB | tt | met |
-| Conversion error, Tin = 0.25 ns | within 2 LSB | 0.50 LSB | ss_cold | met |
-| Conversion error, Tin = 0.75 ns | within 2 LSB | -0.50 LSB | tt | met |
-| Conversion error, Tin = 1.25 ns | within 2 LSB | -0.50 LSB | tt | met |
-| Conversion error, Tin = 1.85 ns | within 2 LSB | -0.50 LSB | tt | met |
-| Trimmed slow-ring period | 1.95 to 2.05 ns | 1.995 ns | tt | met |
-| Conversion power | at most 1.5 mW | 1.22 mW | tt | met |
-| Trimmed step | 93 to 107 ps | 97.8 ps | ff_hot | met (schematic, extracted core pending) |
-| Step sigma, 30 samples | at most 5 ps | 2.68 ps | tt | met (schematic, extracted core pending) |
-| Untrimmed step (stretch) | 85 to 115 ps | 70.1 ps | ff_hot | missed, gates nothing |
-| Reference settling after a 10 us ramp | at most 2 us | 0 us | tt | met |
-| Reference settling from the zero state | at most 2 us | 0.38 us | ss_cold | met |
-| Reference loop gain, peak | at most -1 dB | -9.18 dB | ss_cold | met |
-| INL (model) | at most 0.5 LSB | | | pending, model not built |
-| Model agreement | within 5% | | | pending, model not built |
-| Jitter (model, stretch) | at most 0.2 LSB | | | not measured, model not built |
-| Trim bench failures, cases, unknown outputs | 0, at least 32, 0 | | | pending, bench not built |
-| Trim logic slack (slow, fast) and route violations | at least 0 ns, 0 | | | pending, flow not built |
+| Row | Limit | Worst | Corner | Source | Status |
+|---|---|---|---|---|---|
+| Conversion error, worst of four, typical | at most 2 LSB | 0.50 LSB | tt | whole circuit, extracted core | met |
+| Conversion error, Tin = 0.25 ns | within 2 LSB | -0.50 LSB | ff_hot | whole circuit, extracted core | met |
+| Conversion error, Tin = 0.75 ns | within 2 LSB | -0.50 LSB | ff_hot | whole circuit, extracted core | met |
+| Conversion error, Tin = 1.25 ns | within 2 LSB | -0.50 LSB | ss_cold | whole circuit, extracted core | met |
+| Conversion error, Tin = 1.85 ns | within 2 LSB | 0.50 LSB | ff_hot | whole circuit, extracted core | met |
+| Trimmed slow-ring period | 1.95 to 2.05 ns | 2.029 ns | tt | whole circuit, extracted core | met |
+| Conversion power | at most 1.5 mW | 1.44 mW | tt | whole circuit, extracted core | met |
+| Trimmed step | 93 to 107 ps | 97.3 ps | tt | extracted core | met |
+| Step sigma, 30 samples | at most 5 ps | 2.66 ps | tt | extracted core | met |
+| Trimmed step, core configuration (core_step) | 93 to 107 ps | 97.3 ps | tt | extracted core | met |
+| Untrimmed step (stretch) | 85 to 115 ps | 69.5 ps | ff_hot | extracted core | missed, gates nothing |
+| Reference settling after a 10 us ramp | at most 2 us | 0 us | tt | schematic reference, extracted core | met |
+| Reference settling from the zero state | at most 2 us | 0.38 us | ss_cold | schematic reference, extracted core | met |
+| Reference loop gain, peak | at most -1 dB | -9.04 dB | ss_cold | schematic reference, extracted core | met |
+| INL (model) | at most 0.5 LSB | | | | pending, model not built |
+| Model agreement | within 5% | | | | pending, model not built |
+| Jitter (model, stretch) | at most 0.2 LSB | | | | not measured, model not built |
+| Trim bench failures, cases, unknown outputs | 0, at least 32, 0 | | | | pending, bench not built |
+| Trim logic slack (slow, fast) and route violations | at least 0 ns, 0 | | | | pending, flow not built |
 
-The project's own rows from the design review were met at all three corners in the same run.
+The core configuration also passed DRC (the kit's KLayout deck and Magic's full rules), LVS against the schematic, extraction, and its planted fault; the models configuration's planted fault passed too.
+
+The project's own rows, met at all three corners in the same run unless the status says otherwise:
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Code at Tin = 0.02 and 0.05 ns | 0 or 1 | 1 | ss_cold |
-| Worst error, Tin of 0.02 to 1.9 ns | at most 2 LSB | 0.80 LSB | ss_cold |
-| err with STOP 0.5 ns before START | set | set | every corner |
-| err with START first | clear | clear | every corner |
+| Code at Tin = 0.02 and 0.05 ns (near_zero_t20, near_zero_t50) | 0 or 1 | 1 | tt |
+| Worst error, Tin of 0.02 to 1.9 ns, 1 ns pulses (range_ends) | at most 2 LSB | 0.50 LSB | ss_cold |
+| Error at 0.25 and 1.25 ns with 1 ns pulses (pulsed_t250, pulsed_t1250) | within 2 LSB | -0.50 LSB | ss_cold |
+| err with STOP 0.5 ns before START, err clear otherwise | set, clear | set, clear | every corner |
 | Code and eoc after 10 us of hold | unchanged | unchanged | every corner |
-| Gate line settling after an MSB trim step | at most 640 ns | 291 ns | tt |
+| Code at eoc's rising edge against the final code, edges and sweep decks | 0 mismatches | 0 | every corner |
+| Code decreases in the 20 ps sweep (sweep_monotonic) | 0 | 0 | every corner |
+| Code transitions in the sweep (sweep_transitions) | at least 2 | 1 | tt, missed in this run (0.84 to 1.00 ns); see below |
+| Start of code 10, 10 ps sweep (code10_start) | 0.94 to 0.99 ns | 0.94 and 0.99 ns | tt and ss_cold (ff_hot 0.95) |
+| Codes at 1.92 and 1.95 ns (top_t1920, top_t1950) | 18 to 20 | 19 to 20 | every corner |
+| Gate line settling after an MSB trim step | at most 640 ns | 356 ns | ss_cold |
+| Trim code, 10 mismatch samples at ss_cold and ff_hot (trim_margin_code) | 2 to 29 | 4 to 27 | ff_hot, ss_cold |
+| Trimmed period by the count rule, same samples (trim_margin_period) | 1.95 to 2.05 ns | 1.978 to 2.025 ns | ss_cold, ff_hot |
 
-The trim and the untrimmed period, from the step bench in the same run:
+SWEEP_NOTE
+
+The trim and the untrimmed period, from the step bench in the same run (the step bench applies the trim logic's count rule, N_keep = 161, to the periods it measures):
 
 | Corner | Trim code | Trimmed Ts (ns) | Step (ps) | Untrimmed Ts at code 16 (ns) |
 |---|---|---|---|---|
-| tt | 12 | 1.995 | 98.8 | 1.855 |
-| ss_cold | 28 | 1.996 | 101.5 | 2.423 |
-| ff_hot | 1 | 1.998 | 97.8 | 1.468 |
+| tt | 13 | 1.982 | 97.3 | 1.851 |
+| ss_cold | 24 | 2.011 | 100.9 | 2.376 |
+| ff_hot | 4 | 2.023 | 98.1 | 1.480 |
 
-The reference gives Iout = Iu (32 + code), a reach of 1.97 to 1 in current. The ring period goes as about I^-0.85, so the trim reaches 2.00 ns from an untrimmed Ts at code 16 of 1.42 to 2.52 ns, not the 1.33 to 2.63 ns of a ring whose period is exactly inverse to its current. The untrimmed spread of 1.47 to 2.42 ns lies inside that reach, with ff_hot one code from the end. The four corner crossings, run once outside CI on the step bench, are in `doc/crossings.md`.
+The reference gives Iout = Iu (22 + code), a reach of 2.41 to 1 in current, and the extracted core trims to codes 4 to 24 at the locked corners and to 4 to 27 over the mismatch samples. The crossings of the supply and the resistor corner, run once outside CI, are in `doc/crossings.md`, the trim-reach attempts in `doc/attempts/trim-reach.md`, the headroom of every current-setting device at ss_cold in `doc/headroom.md`, and the drawn core's ring capacitances and picture in `doc/layout.md` (31,592 um2 as a bounding box).
 
-At tt the whole circuit draws 1.22 mW while converting, measured in the convert bench from START to eoc. The reference draws 103 uA at the reset code in the ref_startup bench of the same run, of which 53 uA is its output into the array. A split of the rest between the core and the detector was not measured in the whole-circuit deck and is left for a later stage.
+Each block's supply current at tt while converting, from `make block-currents` (benches/currents.sp, a separate whole-circuit run with the real trim, averaged from the first START edge to the last eoc edge of the four conversions, so the gaps between conversions are included):
+
+| Block | Supply current (uA) |
+|---|---|
+| hopvernier_reference | 94.3 |
+| hopvernier_core | 486.5 |
+| hopvernier_detector | 49.8 |
+| whole circuit | 630.6 |
+
+Records made by make targets outside CI, each written with its run's output: `doc/convert-mismatch.md` (`make convert-mismatch`, 5 samples at tt, every error within 0.5 LSB, trim codes 11 to 14), `doc/trim-start-held.md` (`make trim-start-held`, START held high through the search trims to code 12 and 2.0291 ns, as with START pulsing), `doc/headroom.md` (`make headroom`), `doc/block-currents.md` (`make block-currents`) and `doc/layout.md` (`make layout-report`).
+
+## Known limits
+
+- Intervals at or beyond the trimmed slow period wrap: an interval of about Ts plus the detector's offset reads 0, so the range ends near 1.95 to 2.00 ns, and nothing flags the wrap.
+- START and STOP must each stay high for at least 1 ns, the width the benches show, and START must come at least 2.5 ns after clr falls, the time the launch latches need to arm at ss_cold.
+- The trim is taken once, at start-up and at the operating temperature. Drift after the trim is not bounded.
+- A STOP that rises before START sets err, and the code of that conversion is not valid.
+- Only the core is drawn. The reference and the detector are schematics with estimated wire loads, so their area is not known yet.
