@@ -59,7 +59,7 @@ make test       # the pytest tests that CI runs
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 129be13, with an empty HOME: 23 minutes of wall time on 8 cores and 156 minutes of simulation added up over its 74 runs (the three longest: convert at ss_cold 21.2, ff_hot 20.8 and tt 19.5 minutes). They are copied from the `spec/table.md` files that `signoff run` wrote. In that run `signoff run signoff/hopvernier_core.toml` ended `SIGNOFF PASS`, and `signoff run signoff/hopvernier.toml` ended `SIGNOFF FAIL` on one own row, `sweep_transitions` at tt, which the widened sweep after that commit addresses (see below). Every bench simulates the core from its layout (capacitance only, the drawn core); the reference and the detector are schematics with estimated wire loads.
+All figures below come from one run of `.ci/run` on a clean clone of commit a6e9513, with an empty HOME: rc 0, 21 minutes of wall time on 8 cores and 137 minutes of simulation added up over its 74 runs, plus 2 minutes for the fault copies (the three longest: convert at ff_hot 17.5, ss_cold 17.2 and tt 16.8 minutes). They are copied from the `spec/table.md` files that `signoff run` wrote. `signoff run signoff/hopvernier_core.toml` ended `SIGNOFF PASS`, and `signoff run signoff/hopvernier.toml` ended `SIGNOFF OPEN` with only the rows of signoff/pending open. Every bench simulates the core from its layout (capacitance only); the reference and the detector are schematics with estimated wire loads. The commit after a6e9513 changes only this paragraph and the sweep rows below.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -96,14 +96,14 @@ The project's own rows, met at all three corners in the same run unless the stat
 | Code and eoc after 10 us of hold | unchanged | unchanged | every corner |
 | Code at eoc's rising edge against the final code, edges and sweep decks | 0 mismatches | 0 | every corner |
 | Code decreases in the 20 ps sweep (sweep_monotonic) | 0 | 0 | every corner |
-| Code transitions in the sweep (sweep_transitions) | at least 2 | 1 in this run (0.84 to 1.00 ns); 2 after the widening | tt; ss_cold after the widening |
+| Code transitions in the sweep, 0.80 to 1.04 ns (sweep_transitions) | at least 2 | 2 | ss_cold (3 at tt and ff_hot) |
 | Start of code 10, 10 ps sweep (code10_start) | 0.94 to 0.99 ns | 0.94 and 0.99 ns | tt and ss_cold (ff_hot 0.95) |
 | Codes at 1.92 and 1.95 ns (top_t1920, top_t1950) | 18 to 20 | 19 to 20 | every corner |
 | Gate line settling after an MSB trim step | at most 640 ns | 356 ns | ss_cold |
 | Trim code, 10 mismatch samples at ss_cold and ff_hot (trim_margin_code) | 2 to 29 | 4 to 27 | ff_hot, ss_cold |
 | Trimmed period by the count rule, same samples (trim_margin_period) | 1.95 to 2.05 ns | 1.978 to 2.025 ns | ss_cold, ff_hot |
 
-The sweep of that run spanned 0.84 to 1.00 ns, less than two code steps, and crossed only one transition at tt. It now spans 0.80 to 1.04 ns (commit 8e334d5). The sweep bench alone, rerun on that commit with `signoff sim signoff/hopvernier.toml sweep --corner CORNER --samples 0`, crossed 3, 2 and 3 transitions at tt, ss_cold and ff_hot, with no code decrease, code 10 beginning at 0.94, 0.99 and 0.95 ns, codes 19 to 20 at 1.92 and 1.95 ns, and no code change at eoc. The whole of CI was not rerun after the widening.
+An earlier CI run, on commit 129be13, had the sweep over 0.84 to 1.00 ns, less than two code steps, and missed sweep_transitions at tt with one transition; every other figure of that run equals the ones above.
 
 The trim and the untrimmed period, from the step bench in the same run (the step bench applies the trim logic's count rule, N_keep = 161, to the periods it measures):
 
