@@ -43,15 +43,17 @@ let first = -1
 let last = -1
 meas tran first when v(start)=$&vhalf rise=1
 meas tran last when v(eoc)=$&vhalf rise=4
+let reference = -1
+let core = -1
+let detector = -1
+let total = 1
 if (first > 0) and (last > first)
-  let reference = 0
-  let core = 0
-  let detector = 0
-  let total = 0
   meas tran reference avg x_reference:vdd#branch from=$&first to=$&last
   meas tran core avg x_core:vdd#branch from=$&first to=$&last
   meas tran detector avg x_detector:vdd#branch from=$&first to=$&last
   meas tran total avg i(vmeas) from=$&first to=$&last
+end
+if (first > 0) and (last > first) and (reference > 0) and (core > 0) and (detector > 0) and (total < 0)
   let reference_ua = reference*1e6
   let core_ua = core*1e6
   let detector_ua = detector*1e6
@@ -61,7 +63,7 @@ if (first > 0) and (last > first)
   echo "detector_ua = $&detector_ua"
   echo "total_ua = $&total_ua"
 else
-  echo "currents bench: no four conversions in the stored window, no figures printed"
+  echo "currents bench: no four conversions or a failed current measure, no figures printed"
 end
 .endc
 

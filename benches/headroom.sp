@@ -48,7 +48,11 @@ foreach device xcore.xarray.xm1.xb xcore.xarray.xm1.xc xcore.xarray.xs1.xb xcore
   let lowest = -1
   meas tran worst min margin from=10n to=30n
   meas tran lowest min vds from=10n to=30n
-  echo "headroom $device $&lowest $&worst"
+  if lowest > 0
+    echo "headroom $device $&lowest $&worst"
+  else
+    echo "headroom $device measure failed"
+  end
 end
 foreach device xcore.xpb xcore.xpc xref.xmp1 xref.xmpc1 xref.xmp2 xref.xmpc2 xref.xmpq0 xref.xmpcq0 xref.xmps0 xref.xmpcs0 xref.xmd_0 xref.xmu_0 xref.xmb4_0
   let vds = abs(@m.$device$pvds)
@@ -57,7 +61,11 @@ foreach device xcore.xpb xcore.xpc xref.xmp1 xref.xmpc1 xref.xmp2 xref.xmpc2 xre
   let lowest = -1
   meas tran worst min margin from=10n to=30n
   meas tran lowest min vds from=10n to=30n
-  echo "headroom $device $&lowest $&worst"
+  if lowest > 0
+    echo "headroom $device $&lowest $&worst"
+  else
+    echo "headroom $device measure failed"
+  end
 end
 .endc
 .end
