@@ -15,6 +15,11 @@ HOLD_NS = 10000.0
 SWEEP_INTERVALS_NS = (0.8, 0.82, 0.84, 0.86, 0.88, 0.9, 0.92, 0.93, 0.94, 0.95,
                       0.96, 0.97, 0.98, 0.99, 1.0, 1.02, 1.04)
 TOP_INTERVALS_NS = (1.92, 1.95)
+TRANSFER_STEP_NS = 0.02
+TRANSFER_POINTS = 101
+TRANSFER_PARTS = 4
+TRANSFER_CORNERS = ("tt", "ss_cold", "ff_hot")
+WRAP_DROP = 16
 FIRST_CODE = 10
 INTERVAL_TOLERANCE_NS = 0.02
 SWEEP_TOLERANCE_NS = 0.002
@@ -568,6 +573,339 @@ def check_search(record, data, vdd, n_keep):
         raise MeasureError(f"trim pins read {pins}, the search chose {record['trim_code']}")
 
 
+# TRANSFER CURVE
+# Part p of the transfer deck converts every fourth interval of the 20 ps
+# grid from (p - 1) steps.
+
+def transfer_intervals(part):
+    if part not in range(1, TRANSFER_PARTS + 1):
+        raise MeasureError(f"part {part} is none of 1 to {TRANSFER_PARTS}")
+    return tuple(round(index * TRANSFER_STEP_NS, 3)
+                 for index in range(part - 1, TRANSFER_POINTS, TRANSFER_PARTS))
+
+
+def read_part(path):
+    """The part number that the transfer deck wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no part record")
+    found = re.fullmatch(r"\s*part\s+(\d+)(?:\.0*)?\s*", path.read_text())
+    if not found:
+        raise MeasureError(f"{path}: garbled part record")
+    return int(found.group(1))
+
+
+def transfer_rows(data, vdd, intervals_ns):
+    """Interval, code, eoc and err of each conversion, or why it could not be read.
+
+    The code and err are read just before clr rises. A conversion whose eoc never
+    rose keeps the code read there, with eoc 0.
+    """
+    conversions = find_pulsed_conversions(data, vdd)
+    if len(conversions) != len(intervals_ns):
+        raise MeasureError(f"{len(conversions)} conversions, expected {len(intervals_ns)}")
+    rows = []
+    for conversion, nominal in zip(conversions, intervals_ns):
+        row = {"nominal": nominal}
+        try:
+            interval = check_interval(conversion, nominal, SWEEP_TOLERANCE_NS)
+            at = read_end(conversion)
+            row.update(interval=interval,
+                       code=read_code(data, at, vdd),
+                       eoc=int(conversion["eoc"] is not None),
+                       err=read_bits(data, ["err"], at, vdd)[0])
+        except MeasureError as error:
+            row["failure"] = str(error)
+        rows.append(row)
+    return rows
+
+
+def transfer_lines(trim_code, rows):
+    """The post's output: the trim code, then one line a conversion."""
+    lines = [f"trim_code = {trim_code}"]
+    for row in rows:
+        name = f"code_{label(row['nominal'])}"
+        if "failure" in row:
+            lines.append(f"{name} = failed ({row['failure']})")
+        else:
+            lines.append(f"{name} = {row['code']}  tin {row['interval']:.4f} ns, "
+                         f"eoc {row['eoc']}, err {row['err']}")
+    return lines
+
+
+def transfer_output(run_dir, vdd):
+    run_dir = Path(run_dir)
+    data = read_raw(run_dir / "transfer.raw")
+    record = read_search(run_dir / "transfer_search.txt")
+    check_search(record, data, vdd, rtl_n_keep())
+    intervals = transfer_intervals(read_part(run_dir / "transfer_part.txt"))
+    return transfer_lines(record["trim_code"], transfer_rows(data, vdd, intervals))
+
+
+# TRANSFER RECORD
+
+_TRANSFER_LINE = re.compile(
+    r"code_t(\d+) = (?:(\d+)  tin (\S+) ns, eoc ([01]), err ([01])|failed \((.*)\))")
+
+
+def read_transfer_log(path):
+    """Trim code and conversions from a transfer post's log, by nominal interval."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no post log")
+    trim_code = None
+    rows = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        if line.startswith("measure: "):
+            raise MeasureError(line[len("measure: "):])
+        found = re.fullmatch(r"trim_code = (\d+)", line)
+        if found:
+            trim_code = int(found.group(1))
+            continue
+        found = _TRANSFER_LINE.fullmatch(line)
+        if not found:
+            raise MeasureError(f"{path}: garbled line {line!r}")
+        nominal = int(found.group(1)) / 1000
+        if found.group(6) is not None:
+            rows[nominal] = {"nominal": nominal, "failure": found.group(6)}
+        else:
+            rows[nominal] = {"nominal": nominal, "code": int(found.group(2)),
+                             "interval": float(found.group(3)),
+                             "eoc": int(found.group(4)), "err": int(found.group(5))}
+    if trim_code is None:
+        raise MeasureError(f"{path}: no trim code")
+    return trim_code, rows
+
+
+def valid(row):
+    return "failure" not in row and row["eoc"] == 1 and row["err"] == 0
+
+
+def transfer_analysis(rows):
+    """Code steps, decreases, wraps and missing codes over the valid conversions by Tin."""
+    curve = sorted((row for row in rows if valid(row)), key=lambda row: row["nominal"])
+    starts = {}
+    steps = []
+    decreases = []
+    wraps = []
+    for before, after in zip(curve, curve[1:]):
+        if after["code"] == before["code"]:
+            continue
+        change = (after["nominal"], before["code"], after["code"])
+        if after["code"] > before["code"]:
+            steps.append(change)
+        elif before["code"] - after["code"] >= WRAP_DROP:
+            wraps.append(change)
+        else:
+            decreases.append(change)
+    below_wrap = curve
+    if wraps:
+        below_wrap = [row for row in curve if row["nominal"] < wraps[0][0]]
+    for row in below_wrap:
+        starts.setdefault(row["code"], row["nominal"])
+    seen = {row["code"] for row in below_wrap}
+    missing = [code for code in range(min(seen, default=0), max(seen, default=-1) + 1)
+               if code not in seen]
+    return {"starts": starts, "steps": steps, "decreases": decreases,
+            "wraps": wraps, "missing": missing}
+
+
+def find_transfer_runs(folder, corner):
+    """{part: run folder} of one corner in a signoff sim output folder."""
+    runs = {}
+    bench = Path(folder) / "spec" / "transfer"
+    for path in sorted(bench.glob(f"{corner}_part_*")):
+        found = re.fullmatch(rf"{re.escape(corner)}_part_(\d+)(?:\.0*)?", path.name)
+        if found and path.is_dir():
+            runs[int(found.group(1))] = path
+    return runs
+
+
+def run_minutes(run_dir):
+    """ngspice's wall time from the run folder's file times, or None."""
+    started = run_dir / "run.log.cmd"
+    ended = run_dir / "run.log"
+    if not (started.is_file() and ended.is_file()):
+        return None
+    return (ended.stat().st_mtime - started.stat().st_mtime) / 60
+
+
+def run_condition(run_dir):
+    """The process, supply and temperature line that signoff put atop the run's deck."""
+    deck = run_dir / "run.sp"
+    if deck.is_file():
+        first = deck.read_text().split("\n", 1)[0]
+        if first.startswith("* run at "):
+            return first[len("* run at "):]
+    return None
+
+
+def collect_transfer(folder, corners=TRANSFER_CORNERS):
+    """Every run of the record: its trim code, rows and failure, by corner and part."""
+    runs = []
+    for corner in corners:
+        found = find_transfer_runs(folder, corner)
+        for part in range(1, TRANSFER_PARTS + 1):
+            run = {"corner": corner, "part": part, "dir": found.get(part),
+                   "intervals": transfer_intervals(part), "trim_code": None,
+                   "rows": {}, "failure": None, "minutes": None, "condition": None}
+            if run["dir"] is None:
+                run["failure"] = "no run folder"
+            else:
+                run["minutes"] = run_minutes(run["dir"])
+                run["condition"] = run_condition(run["dir"])
+                try:
+                    run["trim_code"], run["rows"] = read_transfer_log(run["dir"] / "post.log")
+                except MeasureError as error:
+                    run["failure"] = str(error)
+                if run["failure"] is None:
+                    extra = sorted(set(run["rows"]) - set(run["intervals"]))
+                    absent = sorted(set(run["intervals"]) - set(run["rows"]))
+                    if extra or absent:
+                        run["failure"] = (f"the log has {len(run['rows'])} conversions, "
+                                          f"not those of part {part}")
+                        run["rows"] = {}
+            runs.append(run)
+    return runs
+
+
+def _tin(value):
+    return f"{value:.2f}"
+
+
+def transfer_csv(runs):
+    lines = ["# Written by make transfer-curve from benches/transfer.sp. The code is empty where the "
+             "conversion failed, had no eoc or set err.",
+             "corner,tin_ns,code"]
+    by_corner = {}
+    for run in runs:
+        for nominal in run["intervals"]:
+            row = run["rows"].get(nominal)
+            code = str(row["code"]) if row and valid(row) else ""
+            by_corner.setdefault(run["corner"], []).append((nominal, code))
+    for corner, points in by_corner.items():
+        for nominal, code in sorted(points):
+            lines.append(f"{corner},{_tin(nominal)},{code}")
+    return "\n".join(lines) + "\n"
+
+
+def _findings(corner, analysis, runs):
+    """(Tin text, finding) for every irregular step, missing code and failure of one corner."""
+    found = []
+    found += [(_tin(t), f"code falls from {a} to {b}") for t, a, b in analysis["decreases"]]
+    found += [(_tin(t), f"code wraps from {a} to {b}") for t, a, b in analysis["wraps"]]
+    found += [(_tin(t), f"code rises by {b - a}, from {a} to {b}")
+              for t, a, b in analysis["steps"] if b - a > 1]
+    found += [("", f"code {code} is never read below the wrap") for code in analysis["missing"]]
+    for run in runs:
+        if run["corner"] != corner:
+            continue
+        if run["failure"]:
+            span = (f"{_tin(run['intervals'][0])} to {_tin(run['intervals'][-1])}, "
+                    f"every {_tin(TRANSFER_PARTS * TRANSFER_STEP_NS)}")
+            found.append((span, f"part {run['part']} failed: {run['failure']}"))
+        for nominal, row in sorted(run["rows"].items()):
+            if "failure" in row:
+                found.append((_tin(nominal), f"conversion failed: {row['failure']}"))
+            elif not valid(row):
+                flags = ([] if row["eoc"] else ["no eoc"]) + (["err set"] if row["err"] else [])
+                found.append((_tin(nominal), f"code {row['code']} read with "
+                              + " and ".join(flags)))
+    return found
+
+
+def transfer_markdown(runs):
+    corners = list(dict.fromkeys(run["corner"] for run in runs))
+    analyses = {}
+    for corner in corners:
+        rows = [row for run in runs if run["corner"] == corner for row in run["rows"].values()]
+        analyses[corner] = transfer_analysis(rows)
+    out = []
+    add = out.append
+
+    add("# Transfer curve")
+    add("")
+    add("The transfer curve is the code of the whole circuit against Tin, from 0 to 2.00 ns "
+        "in 20 ps steps (101 intervals), with the core extracted from its layout "
+        "(capacitance only) and the reference and detector as schematics. This note and "
+        "doc/transfer-curve.csv were written by `make transfer-curve` from the runs of "
+        "benches/transfer.sp listed below.")
+    add("")
+    add("Each run works as follows:")
+    add("")
+    add("- The trim code is chosen by the trim logic's search in .control, at the run's corner.")
+    add("- START and STOP are 1 ns pulses from 50 ohm sources with 100 ps edges, and clr is "
+        "high between conversions.")
+    add("- The transient runs at reltol 1e-4 with a 20 ps step bound, as in the sweep deck.")
+    add("- The code and err are read 1 ns before clr rises, and eoc counts as seen if it rose "
+        "after the first of START and STOP.")
+    add(f"- The intervals are split over {TRANSFER_PARTS} runs a corner. Part p converts every "
+        "fourth interval from (p - 1) x 20 ps.")
+    add("")
+    add("The CSV leaves the code empty where a conversion failed, had no eoc or set err. "
+        "Those conversions are listed under Findings.")
+    add("")
+
+    add("## Runs")
+    add("")
+    add("| Corner | Part | Conditions | Trim code | Conversions read | ngspice wall time (min) | Result |")
+    add("|---|---|---|---|---|---|---|")
+    for run in runs:
+        read = sum("failure" not in row for row in run["rows"].values())
+        minutes = "" if run["minutes"] is None else f"{run['minutes']:.1f}"
+        trim = "" if run["trim_code"] is None else str(run["trim_code"])
+        result = "failed" if run["failure"] else "ran"
+        add(f"| {run['corner']} | {run['part']} | {run['condition'] or ''} | {trim} | "
+            f"{read} of {len(run['intervals'])} | {minutes} | {result} |")
+    add("")
+
+    add("## Trim codes")
+    add("")
+    add("| Corner | Trim code |")
+    add("|---|---|")
+    for corner in corners:
+        codes = sorted({run["trim_code"] for run in runs
+                        if run["corner"] == corner and run["trim_code"] is not None})
+        if len(codes) == 1:
+            text = str(codes[0])
+        elif not codes:
+            text = "none read"
+        else:
+            text = "parts disagree: " + ", ".join(map(str, codes))
+        add(f"| {corner} | {text} |")
+    add("")
+
+    add("## Code transitions")
+    add("")
+    add("Each entry is the shortest Tin (ns) that reads the code below the wrap. With 20 ps "
+        "steps a transition lies up to 20 ps before its entry.")
+    add("")
+    codes = sorted({code for analysis in analyses.values() for code in analysis["starts"]})
+    add("| Code | " + " | ".join(corners) + " |")
+    add("|---" * (len(corners) + 1) + "|")
+    for code in codes:
+        cells = [_tin(analyses[c]["starts"][code]) if code in analyses[c]["starts"] else ""
+                 for c in corners]
+        add(f"| {code} | " + " | ".join(cells) + " |")
+    add("")
+
+    add("## Findings")
+    add("")
+    add("Decreases, wraps (a fall of 16 codes or more), skipped codes and failures, by corner.")
+    add("")
+    add("| Corner | Tin (ns) | Finding |")
+    add("|---|---|---|")
+    for corner in corners:
+        found = _findings(corner, analyses[corner], runs)
+        if not found:
+            add(f"| {corner} | | none |")
+        for tin, finding in found:
+            add(f"| {corner} | {tin} | {finding} |")
+    add("")
+    return "\n".join(out)
+
 # COMMAND LINE
 
 def _format(value):
@@ -589,18 +927,41 @@ def run_figures(bench, run_dir, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hopvernier.measure")
-    parser.add_argument("bench", choices=["convert", "edges", "sweep"])
+    parser.add_argument("bench", choices=["convert", "edges", "sweep", "transfer",
+                                          "transfer-record"])
     parser.add_argument("run_dir", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--corners", default=",".join(TRANSFER_CORNERS))
+    parser.add_argument("--csv", help="transfer-record: the table to write")
+    parser.add_argument("--markdown", help="transfer-record: the note to write")
     args = parser.parse_args(argv)
     if not args.run_dir:
         parser.error("no run folder: give one or set SIGNOFF_DIR")
+
+    # The record reads what the posts printed, in a signoff sim output folder.
+    if args.bench == "transfer-record":
+        if not (args.csv and args.markdown):
+            parser.error("transfer-record needs --csv and --markdown")
+        runs = collect_transfer(args.run_dir, tuple(args.corners.split(",")))
+        Path(args.csv).write_text(transfer_csv(runs))
+        Path(args.markdown).write_text(transfer_markdown(runs))
+        return 0
+
     vdd = args.vdd
     if vdd is None:
         try:
             vdd = float(os.environ["SIGNOFF_VDD"])
         except (KeyError, ValueError):
             parser.error("no supply: give --vdd or set SIGNOFF_VDD")
+
+    if args.bench == "transfer":
+        try:
+            lines = transfer_output(args.run_dir, vdd)
+        except MeasureError as error:
+            print(f"measure: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(lines))
+        return 0
 
     try:
         figures = run_figures(args.bench, args.run_dir, vdd)

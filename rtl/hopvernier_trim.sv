@@ -24,6 +24,7 @@ module hopvernier_trim #(
   logic [2:0] bit_index;
   logic       count_clear;
   logic [7:0] count;
+  logic       overflow;
 
   // RESET RELEASE
   always_ff @(posedge clk_ref or negedge rst_n)
@@ -53,7 +54,7 @@ module hopvernier_trim #(
       // decide two cycles after cal falls, once the ring has stopped
       if (step == LAST) begin
         count_clear <= 1'b1;
-        if (count > N_KEEP) trim[bit_index] <= 1'b0;
+        if (overflow || count > N_KEEP) trim[bit_index] <= 1'b0;
         if (bit_index == 3'd0) begin
           done <= 1'b1;
         end else begin
@@ -76,5 +77,12 @@ module hopvernier_trim #(
       if (count_clear) count[i] <= 1'b0;
       else count[i] <= ~count[i];
   end
+
+  // A ring too fast for the trim's reach fills the window with more than 255
+  // edges. The count then wraps to a small value, so the wrap is kept as a
+  // sticky bit and read as a ring too fast.
+  always_ff @(negedge count[7] or posedge count_clear)
+    if (count_clear) overflow <= 1'b0;
+    else overflow <= 1'b1;
 
 endmodule

@@ -599,3 +599,159 @@ def test_command_fails_without_the_hold_run(tmp_path, capsys):
     (tmp_path / "edges_search.txt").write_text(f"n_keep {measure.rtl_n_keep()}\ntrim_code 11\n")
     assert measure.main(["edges", str(tmp_path), "--vdd", "1.8"]) == 1
     assert "edges_hold.raw: no such raw file" in capsys.readouterr().err
+
+
+# TRANSFER CURVE
+
+def test_transfer_parts_cover_the_grid_once():
+    parts = [measure.transfer_intervals(part) for part in range(1, 5)]
+    assert [len(p) for p in parts] == [26, 25, 25, 25]
+    assert parts[0][:3] == (0.0, 0.08, 0.16)
+    assert parts[0][-1] == 2.0
+    assert parts[3][:2] == (0.06, 0.14)
+    merged = sorted(tin for p in parts for tin in p)
+    assert merged == [round(0.02 * k, 3) for k in range(101)]
+    with pytest.raises(MeasureError, match="part 5"):
+        measure.transfer_intervals(5)
+
+
+def transfer_data(tmp_path, codes, intervals, **options):
+    write_raw(tmp_path / "transfer.raw", pulsed_run(codes, intervals, **options))
+    return measure.read_raw(tmp_path / "transfer.raw")
+
+
+def test_transfer_known_answer(tmp_path):
+    data = transfer_data(tmp_path, [0, 5, 10], (0.02, 0.5, 1.02),
+                         missing_eoc_slot=1, false_flag_slot=2)
+    rows = measure.transfer_rows(data, VDD, (0.02, 0.5, 1.02))
+    lines = measure.transfer_lines(11, rows)
+    assert lines[0] == "trim_code = 11"
+    assert lines[1] == "code_t20 = 0  tin 0.0200 ns, eoc 1, err 0"
+    assert lines[2] == "code_t500 = 5  tin 0.5000 ns, eoc 0, err 0"
+    assert lines[3] == "code_t1020 = 10  tin 1.0200 ns, eoc 1, err 1"
+
+
+def test_transfer_undecided_bit_is_a_failure_line(tmp_path):
+    run = pulsed_run([0, 5], (0.02, 0.5))
+    at = np.abs(run["time"] - (2 * SLOT - 5e-9)) < 0.2e-9
+    run["v(code2)"][at] = VDD / 2
+    write_raw(tmp_path / "transfer.raw", run)
+    rows = measure.transfer_rows(measure.read_raw(tmp_path / "transfer.raw"), VDD, (0.02, 0.5))
+    lines = measure.transfer_lines(11, rows)
+    assert lines[1].startswith("code_t20 = 0 ")
+    assert lines[2].startswith("code_t500 = failed (level ")
+    assert "tin" not in lines[2]
+
+
+def test_transfer_interval_off_the_grid_is_a_failure_line(tmp_path):
+    data = transfer_data(tmp_path, [0, 5], (0.02, 0.505))
+    rows = measure.transfer_rows(data, VDD, (0.02, 0.5))
+    assert "code" in rows[0]
+    assert "expected 0.5 ns" in rows[1]["failure"]
+
+
+def test_transfer_lost_conversion_fails(tmp_path):
+    data = transfer_data(tmp_path, [0, 5], (0.02, 0.5))
+    with pytest.raises(MeasureError, match="2 conversions, expected 3"):
+        measure.transfer_rows(data, VDD, (0.02, 0.5, 1.0))
+
+
+def transfer_files(tmp_path, part=2, codes=None):
+    intervals = measure.transfer_intervals(part)
+    codes = [round(tin * 10) for tin in intervals] if codes is None else codes
+    write_raw(tmp_path / "transfer.raw", pulsed_run(codes, intervals, trim_code=13))
+    (tmp_path / "transfer_search.txt").write_text(
+        f"n_keep {measure.rtl_n_keep()}\ntrim_code 13\n")
+    (tmp_path / "transfer_part.txt").write_text(f"part {part}\n")
+
+
+def test_command_runs_transfer(tmp_path, capsys):
+    transfer_files(tmp_path)
+    assert measure.main(["transfer", str(tmp_path), "--vdd", "1.8"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 26
+    assert lines[0] == "trim_code = 13"
+    assert lines[1] == "code_t20 = 0  tin 0.0200 ns, eoc 1, err 0"
+    assert lines[-1] == "code_t1940 = 19  tin 1.9400 ns, eoc 1, err 0"
+
+
+def test_command_transfer_fails_without_its_records(tmp_path, capsys):
+    transfer_files(tmp_path)
+    (tmp_path / "transfer_part.txt").unlink()
+    assert measure.main(["transfer", str(tmp_path), "--vdd", "1.8"]) == 1
+    assert "no part record" in capsys.readouterr().err
+    (tmp_path / "transfer_part.txt").write_text("part two\n")
+    assert measure.main(["transfer", str(tmp_path), "--vdd", "1.8"]) == 1
+    assert "garbled part record" in capsys.readouterr().err
+    (tmp_path / "transfer_part.txt").write_text("part 1\n")
+    assert measure.main(["transfer", str(tmp_path), "--vdd", "1.8"]) == 1
+    assert "25 conversions, expected 26" in capsys.readouterr().err
+
+
+# TRANSFER RECORD
+
+def row(nominal, code, eoc=1, err=0):
+    return {"nominal": nominal, "code": code, "interval": nominal, "eoc": eoc, "err": err}
+
+
+CURVE = [row(0.0, 0), row(0.1, 1), row(0.2, 1), row(0.3, 3), row(0.4, 2), row(0.5, 4),
+         row(0.6, 5, eoc=0), row(0.7, 20), row(0.8, 0), {"nominal": 0.9, "failure": "x"}]
+
+
+@pytest.mark.parametrize("rows", [CURVE, CURVE[::-1]])
+def test_transfer_analysis_known_answer(rows):
+    analysis = measure.transfer_analysis(rows)
+    assert analysis["steps"] == [(0.1, 0, 1), (0.3, 1, 3), (0.5, 2, 4), (0.7, 4, 20)]
+    assert analysis["decreases"] == [(0.4, 3, 2)]
+    assert analysis["wraps"] == [(0.8, 20, 0)]
+    assert analysis["starts"] == {0: 0.0, 1: 0.1, 3: 0.3, 2: 0.4, 4: 0.5, 20: 0.7}
+    assert analysis["missing"] == list(range(5, 20))
+
+
+def test_transfer_log_round_trip(tmp_path):
+    rows = [row(0.02, 0), {"nominal": 0.5, "failure": "level 0.900 V is neither 0 nor 1"},
+            row(1.02, 10, err=1)]
+    log = tmp_path / "post.log"
+    log.write_text("\n".join(measure.transfer_lines(12, rows)) + "\n")
+    trim_code, read = measure.read_transfer_log(log)
+    assert trim_code == 12
+    assert read[0.02] == row(0.02, 0)
+    assert read[1.02]["err"] == 1
+    assert read[0.5]["failure"].startswith("level 0.900 V")
+
+
+def test_garbled_or_failed_transfer_log_fails(tmp_path):
+    log = tmp_path / "post.log"
+    with pytest.raises(MeasureError, match="no post log"):
+        measure.read_transfer_log(log)
+    log.write_text("trim_code = 12\ncode_t20 = zero\n")
+    with pytest.raises(MeasureError, match="garbled line"):
+        measure.read_transfer_log(log)
+    log.write_text("code_t20 = 0  tin 0.0200 ns, eoc 1, err 0\n")
+    with pytest.raises(MeasureError, match="no trim code"):
+        measure.read_transfer_log(log)
+    log.write_text("measure: no such raw file\n")
+    with pytest.raises(MeasureError, match="no such raw file"):
+        measure.read_transfer_log(log)
+
+
+def test_transfer_record_keeps_a_failed_run(tmp_path):
+    for part in (1, 2, 4):
+        folder = tmp_path / "spec" / "transfer" / f"tt_part_{part}.0"
+        folder.mkdir(parents=True)
+        rows = [row(tin, round(tin * 10)) for tin in measure.transfer_intervals(part)]
+        (folder / "post.log").write_text("\n".join(measure.transfer_lines(13, rows)) + "\n")
+    (tmp_path / "spec" / "transfer" / "tt_part_3.0").mkdir()
+    runs = measure.collect_transfer(tmp_path, ("tt",))
+    assert [run["failure"] for run in runs][:2] == [None, None]
+    assert "no post log" in runs[2]["failure"]
+    csv = measure.transfer_csv(runs).splitlines()
+    assert csv[0].startswith("# Written by make transfer-curve")
+    assert csv[1] == "corner,tin_ns,code"
+    assert len(csv) == 2 + 101
+    assert "tt,1.04,10" in csv
+    assert "tt,0.04," in csv
+    text = measure.transfer_markdown(runs)
+    assert "written by `make transfer-curve`" in text
+    assert "| tt | 13 |" in text
+    assert "part 3 failed: " in text

@@ -1,0 +1,23 @@
+export DESIGN_NAME = hopvernier_trim
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(DESIGN_DIR)/../rtl/hopvernier_trim.sv
+export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+
+# TIMING REPAIR
+export HOLD_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.05
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(DESIGN_DIR)/post_cts.tcl
+export TRIM_SDC = $(SDC_FILE)

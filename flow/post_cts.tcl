@@ -1,0 +1,7 @@
+# Repair runs here, once the stage clocks of the ripple counter exist.
+set ::clock_tree_built 1
+source $::env(TRIM_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
