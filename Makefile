@@ -4,7 +4,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/hopvernier.toml
 
-.PHONY: all setup rtl layout layout-report convert convert-mismatch trim-start-held headroom block-currents test signoff clean
+.PHONY: all setup rtl layout layout-report convert convert-mismatch trim-start-held headroom block-currents step-record model-record plots test signoff clean
 
 all: rtl
 
@@ -82,6 +82,29 @@ block-currents: setup rtl layout
 	{ echo '# Supply current of each block'; echo; \
 	  echo 'Written by `make block-currents` from benches/currents.sp: the whole circuit at tt with the extracted core, the real trim and the four conversions of the convert bench, each block'"'"'s vdd pin current averaged from the first START edge to the last eoc edge.'; \
 	  echo; echo '```'; cat build/records/currents.log; echo '```'; } > doc/block-currents.md
+
+step-record: setup rtl layout
+	mkdir -p build/records
+	-signoff sim $(CONFIG) step --corner tt,ss_cold,ff_hot --samples 10 -j 3 --out build/records/step \
+		> build/records/step.log 2>&1
+	$(VPY) -m hopvernier.datasheet_plots step-csv build/records/step/spec/step > doc/step-corners.csv
+	{ echo '# Step over corners and mismatch'; echo; \
+	  echo 'Written by `make step-record`: the step bench on the extracted core at tt, ss_cold and ff_hot, each nominal and with 10 fixed-seed mismatch samples. The rows of every run are in doc/step-corners.csv, which the same target writes.'; \
+	  echo; echo '```'; cat build/records/step.log; echo '```'; } > doc/step-corners.md
+
+model-record: setup layout
+	mkdir -p build/records
+	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/records/model \
+		> build/records/model.log 2>&1
+	{ echo '# Model bench at the three corners'; echo; \
+	  echo 'Written by `make model-record`: the model bench (hopvernier/model_bench.py) on the extracted core with the schematic reference. The jitter is an estimate from .noise of one ring stage, since ngspice has no periodic noise analysis.'; \
+	  echo; echo '```'; cat build/records/model.log; echo '```'; \
+	  for corner in tt ss_cold ff_hot; do echo; echo "## $$corner"; echo; echo '```'; \
+	    cat build/records/model/spec/model/$$corner/command.log; echo '```'; done; } > doc/model.md
+
+# Datasheet plots from the committed records
+plots: setup
+	$(VPY) -m hopvernier.datasheet_plots figures doc/transfer-curve.csv doc/step-corners.csv doc
 
 test: setup rtl
 	$(VPY) -m pytest -q tests

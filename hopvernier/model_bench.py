@@ -19,6 +19,8 @@ CODE_PRESET = 1          # the detector's counter preset removes the first cycle
 UNIT_WIDTH = 6e-6        # bottom device of hopvernier_unit, w=6 l=6
 UNIT_LENGTH = 6e-6
 NOISE_BAND = (1e3, 1e11)
+UNIT_CURRENT_TOLERANCE = 0.15   # schematic array against the extracted core's masters
+HELD_NODES = ("xref.ng", "xref.pg", "iref")   # nodeset from the trimmed trial
 STAGE_NODE = "xrs_n3"
 STAGE_INPUT = "xrs_n2"
 TAIL_NODE = "tail_s"
@@ -100,6 +102,10 @@ xrf vdd 0 tail_f 0 iref ff ffd hopvernier_ring
 * STAGE UNDER TEST
 {stage}
 
+* The beta multiplier has a zero-current state that .op can settle in, so
+* its gates and the array gate line start from the trimmed trial's levels.
+.nodeset {nodeset}
+
 .control
 op
 print v(stage) v(tail_s) v(iref) v(vc)
@@ -118,13 +124,17 @@ def trim_sources(code, vdd):
 
 
 def run_ngspice(deck_path, log_path):
-    with open(log_path, "w") as log:
+    """Run one deck; stdout alone is returned, because ngspice's notes on
+    stderr would otherwise land in the middle of printed values."""
+    errors_path = Path(str(log_path) + ".err")
+    with open(log_path, "w") as log, open(errors_path, "w") as errors:
         result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log,
-                                stderr=subprocess.STDOUT, cwd=deck_path.parent)
+                                stderr=errors, cwd=deck_path.parent)
     text = Path(log_path).read_text(errors="replace")
+    both = text + errors_path.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^\s*Error\b|simulation\(s\) aborted|Timestep too small",
-                                           text, re.M | re.I):
-        raise BenchError(f"ngspice failed on {deck_path.name}; see {log_path}")
+                                           both, re.M | re.I):
+        raise BenchError(f"ngspice failed on {deck_path.name}; see {log_path} and {errors_path.name}")
     return text
 
 
@@ -154,7 +164,7 @@ class Bench:
         if code in self.trials:
             return self.trials[code]
         data = self.core_run(f"trial_{code:02d}", code, False, TRIAL_END,
-                             ["v(fs)", "v(cal)", "i(vprobe)"])
+                             ["v(fs)", "v(cal)", "i(vprobe)"] + [f"v({node})" for node in HELD_NODES])
         time = measure.vector(data, "time")
         fs = measure.vector(data, "v(fs)")
         half = self.vdd / 2
@@ -166,7 +176,9 @@ class Bench:
         inside = (time >= rises[1]) & (time <= rises[3])
         iref = abs(np.trapezoid(measure.vector(data, "i(vprobe)")[inside], time[inside])
                    / (rises[3] - rises[1]))
-        result = {"period": period, "latency": rises[0] - launch[0], "iref": iref}
+        result = {"period": period, "latency": rises[0] - launch[0], "iref": iref,
+                  "nodes": {node: float(np.mean(measure.vector(data, f"v({node})")[inside]))
+                            for node in HELD_NODES}}
         self.trials[code] = result
         return result
 
@@ -263,9 +275,15 @@ class Bench:
         deck.write_text(NOISE_DECK.format(
             header=self.header, root=self.root, vdd=self.vdd, trims=trim_sources(code, self.vdd),
             bias=self.bias_lines(), stage=self.stage_lines(), gm_prints=prints,
+            nodeset=" ".join(f"v({node})={value:.5f}" for node, value in self.trial(code)["nodes"].items()),
             f_low=NOISE_BAND[0], f_high=NOISE_BAND[1]))
         text = run_ngspice(deck, self.work / "noise.log")
-        return read_noise(text, units)
+        noise = read_noise(text, units)
+        expected = self.trial(code)["iref"] / model.MASTER_UNITS
+        if abs(noise["unit_current"] / expected - 1) > UNIT_CURRENT_TOLERANCE:
+            raise BenchError(f"the .noise run's units carry {noise['unit_current'] * 1e6:.3f} uA, "
+                             f"the trimmed trial {expected * 1e6:.3f} uA")
+        return noise
 
 
 def slew(time, wave, low, high, edge, after):
@@ -298,15 +316,16 @@ def read_noise(text, units):
                    and not name.endswith(("_1overf", "_thermal")))
     unit = sum(value ** 2 for name, value in values.items()
                if name.startswith("onoise_total.m.xarray.xs") and name.count(".") == 5)
-    ratios = []
+    ratios, currents = [], []
     for unit_name in units:
         gm = values.get(f"@m.{unit_name}.msky130_fd_pr__nfet_01v8[gm]")
         current = values.get(f"@m.{unit_name}.msky130_fd_pr__nfet_01v8[id]")
         if gm is None or current is None or current <= 0:
             raise BenchError(f"no operating point for {unit_name}")
         ratios.append(gm / current)
+        currents.append(current)
     return {"total": total, "resistors": np.sqrt(resistor), "units": np.sqrt(unit),
-            "gm_over_id": float(np.mean(ratios))}
+            "gm_over_id": float(np.mean(ratios)), "unit_current": float(np.mean(currents))}
 
 
 def main():

@@ -212,6 +212,7 @@ def test_read_noise_sums_in_squares():
     assert noise["units"] == pytest.approx(5.0e-5)
     assert noise["resistors"] == pytest.approx(1.0e-5)
     assert noise["gm_over_id"] == pytest.approx((40 / 6 + 44 / 6) / 2)
+    assert noise["unit_current"] == pytest.approx(6.0e-6)
 
 
 def test_read_noise_without_total_fails():
