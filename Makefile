@@ -4,7 +4,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/hopvernier.toml
 
-.PHONY: all setup rtl layout layout-report convert convert-mismatch trim-start-held headroom block-currents step-record model-record plots test signoff clean
+.PHONY: all setup rtl layout layout-report convert convert-mismatch trim-start-held headroom block-currents step-record model-record area-estimate plots test signoff clean
 
 all: rtl
 
@@ -101,6 +101,12 @@ model-record: setup layout
 	  echo; echo '```'; cat build/records/model.log; echo '```'; \
 	  for corner in tt ss_cold ff_hot; do echo; echo "## $$corner"; echo; echo '```'; \
 	    cat build/records/model/spec/model/$$corner/command.log; echo '```'; done; } > doc/model.md
+
+# Drawn core measured, other blocks estimated from their device footprints
+area-estimate: setup
+	{ echo '# Area'; echo; \
+	  echo 'Written by `make area-estimate`. The core is measured on its drawn layout (bounding box, from `make layout-report`). The other blocks are not drawn, so their areas are estimates: the footprint of their devices as the kit'"'"'s generators draw them, times the ratio of drawn area to device footprint found in the core. The trim logic is placed and routed by the flow script and is not listed here.'; \
+	  echo; $(VPY) -m hopvernier.area $$(sed -n 's/.* um, \([0-9.]*\) um2 as a bounding box.*/\1/p' doc/layout.md); } > doc/area.md
 
 # Datasheet plots from the committed records
 plots: setup
