@@ -5,9 +5,7 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. They worked concrete cases by hand from the kit's
 model files and did not simulate. A second reading of the plan added three
 cases (S1 to S3). Each row gives the failing case, its severity, the fix taken
-into the design, and the test or run that covers it. Where a run is still to
-be built, the row names the stage that will add it, and the part stands in
-``signoff/pending``.
+into the design, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +25,9 @@ be built, the row names the stage that will add it, and the part stands in
        step above the count of an exact 2.00 ns ring through the launch
        latency (a parameter of ``hopvernier_trim``, 161 by default).
      - ``convert.period_ns`` at every corner runs the real search. The
-       self-checking ``trim_tb`` bench against an ideal nearest-code search
-       is a later stage (pending).
+       self-checking ``trim_tb`` bench checks 39 searches against an ideal
+       nearest-code search and the final period against 2.5%, including
+       code 16 periods of 2.000, 2.055 and 1.387 ns.
    * - R2
      - The stage budget of 65 fF at 70 uA gives an 8.4 ns period, and at
        2 ns it costs 1.89 mW.
@@ -44,8 +43,7 @@ be built, the row names the stage that will add it, and the part stands in
        the beta multiplier's PTAT current to flatten the untrimmed period
        over temperature. The trim stays 5 bits.
      - ``step.untrimmed_ts_ns`` at the three corners. The four crossings
-       run outside CI and are recorded in ``doc/crossings.md`` at a later
-       stage (pending).
+       were run outside CI and are recorded in ``doc/crossings.md``.
    * - R4
      - A single bias diode a ring and small switch devices give a step sigma
        at or above 5 ps.
@@ -53,8 +51,10 @@ be built, the row names the stage that will add it, and the part stands in
      - The ring current is set only by the array, whose units are separate
        instances sized for about 0.4% in current each (0.1% on the 32 to
        34 ratio). The rings have no current-setting devices of their own.
-     - ``step_sigma`` (30 fixed-seed samples at typical). The per-device
-       sensitivity table is a later stage.
+     - ``step_sigma`` (30 fixed-seed samples at typical). The model bench
+       gives the array's share from the kit's threshold mismatch and the
+       units' gm/Id (``model_step_sigma_ps``). No per-device sensitivity
+       table was made.
    * - R5
      - The array's shared gate line (24 to 60 pF) settles too slowly for an
        8-cycle wait and moves the trim by up to half a code.
@@ -86,7 +86,9 @@ be built, the row names the stage that will add it, and the part stands in
      - medium
      - An 8-bit ripple counter of toggle flip-flops is read two clk_ref
        cycles after the ring stops.
-     - ``trim_flow`` slack rows, a later stage (pending).
+     - ``trim_flow``: the stock flow with each ripple stage timed as its
+       own clock, fs at 1.40 ns, and a 5% derate at the slow and fast
+       corners.
    * - R9
      - The convert deck takes 9 to 17 minutes, and CI about 80 minutes on
        2 cores.
@@ -100,8 +102,8 @@ be built, the row names the stage that will add it, and the part stands in
      - medium
      - The step bench applies the search's count rule to the periods it
        measures (F6 below), and the convert bench runs the real search.
-     - ``step`` and ``convert``. The search's rule against an ideal
-       nearest-code search in ``trim_tb`` is pending.
+     - ``step`` and ``convert``, and the search's rule against an ideal
+       nearest-code search in ``trim_tb``.
    * - S1
      - The range flag and the first sample switch at nearly the same
        interval through different paths. Between the two (for example a
@@ -290,7 +292,9 @@ Review of the changed plan
      - medium
      - The model fits one ring law and predicts the other ring from the unit
        ratio.
-     - The model stage (pending).
+     - The ``ring_load`` fault, which loads the slow ring's stages in the
+       layout script and the schematic and fails ``model_agreement``
+       (-87% at tt when the patched copy was run).
    * - F5
      - A fault that patches only the layout script is not seen unless the
        fault's copy rebuilds the layout.
