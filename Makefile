@@ -89,7 +89,7 @@ step-record: setup rtl layout
 		> build/records/step.log 2>&1
 	$(VPY) -m hopvernier.datasheet_plots step-csv build/records/step/spec/step > doc/step-corners.csv
 	{ echo '# Step over corners and mismatch'; echo; \
-	  echo 'Written by `make step-record`: the step bench on the extracted core at tt, ss_cold and ff_hot, each nominal and with 10 fixed-seed mismatch samples. The rows of every run are in doc/step-corners.csv, which the same target writes.'; \
+	  echo 'Written by `make step-record`: the step bench on the extracted core at tt, ss_cold and ff_hot, each nominal and with 10 fixed-seed mismatch samples. The rows of every run are in doc/step-corners.csv, which the same target writes. The lines say "on the schematic" because the reference in these runs is its schematic; the core is its extracted layout.'; \
 	  echo; echo '```'; cat build/records/step.log; echo '```'; } > doc/step-corners.md
 
 model-record: setup layout

@@ -816,6 +816,35 @@ def _findings(corner, analysis, runs):
     return found
 
 
+def code_widths(starts):
+    """{code: width in ns} of each code whose own start and the next code's are known.
+
+    Code 0 is left out, since the sweep begins inside it.
+    """
+    return {code: round(starts[code + 1] - starts[code], 3)
+            for code in starts if code > 0 and code + 1 in starts}
+
+
+def _summary(corner, analysis, runs):
+    own = [run for run in runs if run["corner"] == corner]
+    rows = [row for run in own for row in run["rows"].values()]
+    invalid = sum(not valid(row) for row in rows)
+    lost = sum(len(run["intervals"]) for run in own if run["failure"])
+    starts = analysis["starts"]
+    if not starts:
+        return "no valid conversion."
+    text = (f"codes {min(starts)} to {max(starts)} below the wrap, "
+            f"{len(analysis['steps'])} rising steps, {len(analysis['decreases'])} decreases, "
+            f"{len(analysis['wraps'])} wraps, {len(analysis['missing'])} codes never read, "
+            f"{invalid} conversions without a valid code and {lost} intervals of failed runs.")
+    widths = code_widths(starts)
+    if widths:
+        grid = "the 20 ps grid" if not lost else "the intervals that ran, coarser than 20 ps"
+        text += (f" Codes 1 to {max(widths)} are {min(widths.values()) * 1e3:.0f} to "
+                 f"{max(widths.values()) * 1e3:.0f} ps wide, read on {grid}.")
+    return text
+
+
 def transfer_markdown(runs):
     corners = list(dict.fromkeys(run["corner"] for run in runs))
     analyses = {}
@@ -835,7 +864,8 @@ def transfer_markdown(runs):
     add("")
     add("Each run works as follows:")
     add("")
-    add("- The trim code is chosen by the trim logic's search in .control, at the run's corner.")
+    add("- The trim code comes from a search in .control that applies the trim logic's count "
+        "rule, as in the sweep deck. Every part repeats it.")
     add("- START and STOP are 1 ns pulses from 50 ohm sources with 100 ps edges, and clr is "
         "high between conversions.")
     add("- The transient runs at reltol 1e-4 with a 20 ps step bound, as in the sweep deck.")
@@ -875,6 +905,12 @@ def transfer_markdown(runs):
         else:
             text = "parts disagree: " + ", ".join(map(str, codes))
         add(f"| {corner} | {text} |")
+    add("")
+
+    add("## Summary")
+    add("")
+    for corner in corners:
+        add(f"- {corner}: " + _summary(corner, analyses[corner], runs))
     add("")
 
     add("## Code transitions")

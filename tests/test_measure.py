@@ -755,3 +755,8 @@ def test_transfer_record_keeps_a_failed_run(tmp_path):
     assert "written by `make transfer-curve`" in text
     assert "| tt | 13 |" in text
     assert "part 3 failed: " in text
+
+
+def test_code_widths_leave_out_code_zero_and_the_top():
+    starts = {0: 0.0, 1: 0.06, 2: 0.16, 3: 0.24, 4: 0.36}
+    assert measure.code_widths(starts) == {1: 0.1, 2: 0.08, 3: 0.12}

@@ -1,6 +1,6 @@
 # Step over corners and mismatch
 
-Written by `make step-record`: the step bench on the extracted core at tt, ss_cold and ff_hot, each nominal and with 10 fixed-seed mismatch samples. The rows of every run are in doc/step-corners.csv, which the same target writes.
+Written by `make step-record`: the step bench on the extracted core at tt, ss_cold and ff_hot, each nominal and with 10 fixed-seed mismatch samples. The rows of every run are in doc/step-corners.csv, which the same target writes. The lines say "on the schematic" because the reference in these runs is its schematic; the core is its extracted layout.
 
 ```
 step tt: slowspan=3.7019e-09..4.5146e-09, fastspan=3.5214e-09..4.2904e-09, first=1.8192e-09..2.1562e-09, trim_code=13, trim_count=161, period_ns=1.9825, step_ps=97.274, latency_ns=1.928, untrimmed_ts_ns=1.8509, untrimmed_step_ps=90.251
