@@ -311,3 +311,75 @@ Review of the changed plan
        stays 161 (``doc/failures/reference-trim-reach.md``).
      - ``trim_margin_period`` with 10 samples at ss_cold and ff_hot, and
        ``convert.period_ns`` at every corner.
+
+Review of the model, the trim logic and the flow
+------------------------------------------------
+
+The model bench, the trim testbench, the flow script, the overflow bit of
+the trim counter and the two new planted faults were read by a reviewer who
+had no part in them, with the specification, the plan and the landed files.
+The reviewer ran the model bench at tt and ss_cold, the testbench with 20
+RTL mutants, and the flow once. The first row comes from the testbench
+itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The trim counter wraps. A trial period below about 1.25 ns gives
+       more than 255 edges in the window, the count reads small, the bit is
+       kept, and the search ends at code 31 instead of 0 (three testbench
+       cases with code 16 periods of 1.10 to 1.24 ns).
+     - medium
+     - A sticky overflow bit, set by the falling edge of the counter's top
+       stage, reads as a ring too fast (``doc/failures/trim-counter-wrap.md``).
+     - ``trim_tb``: the three cases end at code 0.
+   * - M2
+     - The stage held at its switching point for .noise passes only 138 uA
+       at tt against the 188 uA of the 32 slow units, so it pulls the tail
+       to 0.11 V and puts the units in triode. The bench then stopped on its
+       own unit-current check at tt and ss_cold, so ``inl`` and
+       ``model_agreement`` got no value there.
+     - high
+     - The stopped slow ring stays on the tail in the .noise deck, so its
+       keeper carries the rest of the units' current at the running tail
+       level. The bench still checks the units' current against the trimmed
+       trial.
+     - ``model`` at every corner.
+   * - M3
+     - A failure in the .noise part, which serves only the stretch jitter
+       row, hid the step and INL figures.
+     - medium
+     - The bench prints the step, agreement, INL and DNL figures before it
+       runs .noise. signoff voids the whole run when the command exits
+       non-zero, so a .noise failure still fails every row of the bench.
+     - ``model`` logs.
+   * - M4
+     - The mirror-mismatch sigma used the gm/Id of triode units (6.6 against
+       8.8 for a saturated master at tt).
+     - low
+     - gm/Id is taken from the masters, which are diodes on the same gate
+       line and always saturated.
+     - ``model_step_sigma_ps``.
+   * - M5
+     - The transistor step of ``model_agreement`` came from two cycles. At
+       ss_cold the per-cycle step ripples between 98.1 and 102.6 ps, so two
+       cycles against a fit over 19 moved the error by 2%.
+     - low
+     - The transistor step is the slope of t_s(k) - t_f(k) over cycles 1 to
+       19, the cycles a conversion uses, and the trials average six periods.
+     - ``model`` at every corner.
+   * - M6
+     - The ring-load fault adds a full set of gate loads and misses the
+       agreement limit by far more than its width, so it does not test the
+       limit near its edge; the step rows would catch it too.
+     - low
+     - Kept as it is, because the planted fault is defined as the slow
+       ring's stage load doubled. A smaller asymmetric load was not planted.
+     - The faults check.

@@ -10,7 +10,8 @@ from hopvernier import measure, model
 
 WINDOW = 320e-9
 LAUNCH = 3e-9
-TRIAL_END = 18e-9
+TRIAL_END = 28e-9
+TRIAL_PERIODS = 6         # periods averaged from the second fs edge
 EDGES = 21
 EDGE_END = 50e-9
 LSB = 100e-12
@@ -99,6 +100,11 @@ xref vdd 0 trim4 trim3 trim2 trim1 trim0 iref hopvernier_reference
 xarray 0 iref vc bias tail_s tail_f hopvernier_mirror_array
 xrf vdd 0 tail_f 0 iref ff ffd hopvernier_ring
 
+* The held stage alone cannot pass the 32 units' current, which would pull
+* tail_s down and the units into triode. The slow ring, stopped, stays on
+* the tail, so its keeper carries the rest at the running tail level.
+xrs vdd 0 tail_s 0 iref fs fsd hopvernier_ring
+
 * STAGE UNDER TEST
 {stage}
 
@@ -170,12 +176,13 @@ class Bench:
         half = self.vdd / 2
         rises = measure.crossings(time, fs, half, "rise")
         launch = measure.crossings(time, measure.vector(data, "v(cal)"), half, "rise")
-        if rises.size < 4 or launch.size < 1:
-            raise BenchError(f"trial at code {code}: fewer than four fs edges")
-        period = (rises[3] - rises[1]) / 2
-        inside = (time >= rises[1]) & (time <= rises[3])
+        last = 1 + TRIAL_PERIODS
+        if rises.size <= last or launch.size < 1:
+            raise BenchError(f"trial at code {code}: {rises.size} fs edges, {last + 1} needed")
+        period = (rises[last] - rises[1]) / TRIAL_PERIODS
+        inside = (time >= rises[1]) & (time <= rises[last])
         iref = abs(np.trapezoid(measure.vector(data, "i(vprobe)")[inside], time[inside])
-                   / (rises[3] - rises[1]))
+                   / (rises[last] - rises[1]))
         result = {"period": period, "latency": rises[0] - launch[0], "iref": iref,
                   "nodes": {node: float(np.mean(measure.vector(data, f"v({node})")[inside]))
                             for node in HELD_NODES}}
@@ -268,6 +275,7 @@ class Bench:
 
     def noise(self, code):
         units = [f"xarray.xs{index}.xb" for index in range(1, model.SLOW_UNITS + 1)]
+        units += [f"xarray.xm{index}.xb" for index in range(1, model.MASTER_UNITS + 1)]
         prints = "\n".join(
             f"print @m.{unit}.msky130_fd_pr__nfet_01v8[gm] @m.{unit}.msky130_fd_pr__nfet_01v8[id]"
             for unit in units)
@@ -278,7 +286,7 @@ class Bench:
             nodeset=" ".join(f"v({node})={value:.5f}" for node, value in self.trial(code)["nodes"].items()),
             f_low=NOISE_BAND[0], f_high=NOISE_BAND[1]))
         text = run_ngspice(deck, self.work / "noise.log")
-        noise = read_noise(text, units)
+        noise = read_noise(text, units[:model.SLOW_UNITS], units[model.SLOW_UNITS:])
         expected = self.trial(code)["iref"] / model.MASTER_UNITS
         if abs(noise["unit_current"] / expected - 1) > UNIT_CURRENT_TOLERANCE:
             raise BenchError(f"the .noise run's units carry {noise['unit_current'] * 1e6:.3f} uA, "
@@ -303,8 +311,9 @@ def slew(time, wave, low, high, edge, after):
     return 0.2 * (high - low) / (later[0] - first[0])
 
 
-def read_noise(text, units):
-    """Integrated output noise, its share from resistors and units, and the units' gm/Id."""
+def read_noise(text, units, masters):
+    """Integrated output noise, its share from resistors and units, the units'
+    mean current and the masters' gm/Id (diodes, so always saturated)."""
     values = {}
     for match in re.finditer(r"^(\S+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
         values[match.group(1).lower()] = float(match.group(2))
@@ -316,14 +325,15 @@ def read_noise(text, units):
                    and not name.endswith(("_1overf", "_thermal")))
     unit = sum(value ** 2 for name, value in values.items()
                if name.startswith("onoise_total.m.xarray.xs") and name.count(".") == 5)
-    ratios, currents = [], []
-    for unit_name in units:
-        gm = values.get(f"@m.{unit_name}.msky130_fd_pr__nfet_01v8[gm]")
-        current = values.get(f"@m.{unit_name}.msky130_fd_pr__nfet_01v8[id]")
+    def operating_point(name):
+        gm = values.get(f"@m.{name}.msky130_fd_pr__nfet_01v8[gm]")
+        current = values.get(f"@m.{name}.msky130_fd_pr__nfet_01v8[id]")
         if gm is None or current is None or current <= 0:
-            raise BenchError(f"no operating point for {unit_name}")
-        ratios.append(gm / current)
-        currents.append(current)
+            raise BenchError(f"no operating point for {name}")
+        return gm, current
+
+    currents = [operating_point(name)[1] for name in units]
+    ratios = [gm / current for gm, current in map(operating_point, masters)]
     return {"total": total, "resistors": np.sqrt(resistor), "units": np.sqrt(unit),
             "gm_over_id": float(np.mean(ratios)), "unit_current": float(np.mean(currents))}
 
@@ -350,7 +360,9 @@ def main():
 
         # TRANSISTOR STEP AND EDGES
         slow, fast, rise_slew, fall_slew = bench.two_rings(code)
-        transistor_step = (slow[3] - slow[1]) / 2 - (fast[3] - fast[1]) / 2
+        # the step a conversion sees: the slope of D(k) over the codes' cycles
+        cycles = np.arange(1, INL_CODES + 1)
+        transistor_step = float(np.polyfit(cycles, (slow - fast)[cycles], 1)[0])
         error_pct = 100.0 * (model_step - transistor_step) / transistor_step
 
         # TRANSFER CURVE
@@ -360,20 +372,6 @@ def main():
         begins = model.transitions(slow, fast, 0.0, CODE_PRESET)[:INL_CODES]
         inl = model.inl_lsb(begins)
         dnl = model.dnl_lsb(begins)
-
-        # MISMATCH
-        noise = bench.noise(code)
-        unit_sigma = float(model.unit_current_sigma(noise["gm_over_id"], UNIT_WIDTH, UNIT_LENGTH)[0])
-        fast_period = float(model.ring_period(law, model.tail_currents(iref)[1])[0])
-        sigma = float(model.step_sigma(law[1], fast_period, model.ratio_sigma(unit_sigma)[0])[0])
-
-        # JITTER, AN ESTIMATE FROM .NOISE
-        if noise["resistors"] <= 0 or noise["units"] <= 0:
-            raise BenchError("the poly resistors or the array units made no noise in the .noise run")
-        rise = model.edge_jitter(noise["total"], rise_slew)[0]
-        fall = model.edge_jitter(noise["total"], fall_slew)[0]
-        ring = float(model.period_jitter(rise, fall)[0])
-        jitter = float(model.accumulated_jitter(ring, ring)[0])
     except (BenchError, model.ModelError, measure.MeasureError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -388,7 +386,28 @@ def main():
     print(f"step_error_pct = {error_pct:.3f}")
     print(f"inl_lsb = {inl:.4f}")
     print(f"dnl_lsb = {dnl:.4f}")
+    sys.stdout.flush()
+
+    try:
+        # MISMATCH
+        noise = bench.noise(code)
+        unit_sigma = float(model.unit_current_sigma(noise["gm_over_id"], UNIT_WIDTH, UNIT_LENGTH)[0])
+        fast_period = float(model.ring_period(law, model.tail_currents(iref)[1])[0])
+        sigma = float(model.step_sigma(law[1], fast_period, model.ratio_sigma(unit_sigma)[0])[0])
+
+        # JITTER, AN ESTIMATE FROM .NOISE
+        if noise["resistors"] <= 0 or noise["units"] <= 0:
+            raise BenchError("the poly resistors or the array units made no noise in the .noise run")
+        rise = model.edge_jitter(noise["total"], rise_slew)[0]
+        fall = model.edge_jitter(noise["total"], fall_slew)[0]
+        ring = float(model.period_jitter(rise, fall)[0])
+        jitter = float(model.accumulated_jitter(ring, ring)[0])
+    except (BenchError, model.ModelError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
     print(f"unit_gm_over_id = {noise['gm_over_id']:.3f}")
+    print(f"unit_current_ua = {noise['unit_current'] * 1e6:.3f}")
     print(f"model_step_sigma_ps = {sigma * 1e12:.3f}")
     print(f"stage_noise_uv = {noise['total'] * 1e6:.2f}")
     print(f"resistor_noise_uv = {noise['resistors'] * 1e6:.3f}")

@@ -203,26 +203,27 @@ onoise_total_r.xref.xrptat.rbody = 6.0e-06
 onoise_total_r.xref.xrptat.rbody_thermal = 6.0e-06
 onoise_total_r.xref.xrmix.rhead = 8.0e-06
 """
-UNITS = ["xarray.xs1.xb", "xarray.xs2.xb"]
+UNITS = ["xarray.xs1.xb"]
+MASTERS = ["xarray.xs2.xb"]
 
 
 def test_read_noise_sums_in_squares():
-    noise = model_bench.read_noise(NOISE_LOG, UNITS)
+    noise = model_bench.read_noise(NOISE_LOG, UNITS, MASTERS)
     assert noise["total"] == pytest.approx(3.0e-4)
     assert noise["units"] == pytest.approx(5.0e-5)
     assert noise["resistors"] == pytest.approx(1.0e-5)
-    assert noise["gm_over_id"] == pytest.approx((40 / 6 + 44 / 6) / 2)
+    assert noise["gm_over_id"] == pytest.approx(44 / 6)
     assert noise["unit_current"] == pytest.approx(6.0e-6)
 
 
 def test_read_noise_without_total_fails():
     with pytest.raises(BenchError, match="onoise_total"):
-        model_bench.read_noise(NOISE_LOG.replace("onoise_total =", "onoise_sum ="), UNITS)
+        model_bench.read_noise(NOISE_LOG.replace("onoise_total =", "onoise_sum ="), UNITS, MASTERS)
 
 
 def test_read_noise_without_operating_point_fails():
     with pytest.raises(BenchError, match="operating point"):
-        model_bench.read_noise(NOISE_LOG, UNITS + ["xarray.xs3.xb"])
+        model_bench.read_noise(NOISE_LOG, UNITS, MASTERS + ["xarray.xs3.xb"])
 
 
 def test_slew_of_a_ramp():

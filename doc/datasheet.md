@@ -1,0 +1,127 @@
+# hopvernier datasheet
+
+hopvernier is a time-to-digital core for SKY130. It measures the interval Tin between a rising edge on START and a rising edge on STOP, from 0 up to one slow-ring period of 2.00 ns, and returns a 5-bit code in steps of 100 ps. START launches a slow ring oscillator (Ts = 2.00 ns after trim) and STOP a fast one (Tf about 1.90 ns). Each cycle the fast ring gains Ts - Tf on the slow ring, and the code is the number of fast cycles until its edge passes the slow ring's edge.
+
+Both rings take their current from one trimmed reference through one array of matched mirror units, 32 units to the slow ring and 34 to the fast ring. The ratio of the two periods is therefore set by unit counts and matching, and a single trim of the reference at start-up sets the slow period, and with it the step, at every corner. No calibration run is needed after the trim.
+
+| Block | Contents | Form |
+|---|---|---|
+| hopvernier_reference | beta multiplier on res_high_po with a CTAT leg, start-up, 5-bit trim DAC, Iout = Iu (22 + code) | schematic |
+| hopvernier_core | input buffers, edge-set launch latches, launch gates, cascode bias, mirror array (8 masters, 32 slow, 34 fast, 44 dummies), two tail-fed five-stage rings | drawn and extracted |
+| hopvernier_detector | three TSPC flip-flops, range and order flags, static eoc latch, 5-bit counter with preset | schematic |
+| hopvernier_trim | successive-approximation trim, 8-bit ripple counter with overflow flag | SystemVerilog, placed and routed on sky130_fd_sc_hd |
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, one supply for every block |
+| start | in | rising edge launches the slow ring |
+| stop | in | rising edge launches the fast ring |
+| clr | in | high clears the detector and the launch latches, low arms them |
+| clk_ref | in | 50 MHz clock of the start-up trim |
+| rst_n | in | active low; its release starts a trim |
+| done | out | trim finished; START and STOP are ignored until it rises |
+| code[4:0] | out | the interval in steps of Ts - Tf, valid at the rising edge of eoc and held until clr |
+| eoc | out | end of conversion |
+| err | out | STOP rose before START; the code is not valid |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| START and STOP | CMOS levels, each from a 50 ohm source with 100 ps edges, pulses of 1 ns or more |
+| clk_ref | 50 MHz |
+| Simulated corners | tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors) |
+
+## Trim procedure
+
+1. Apply the supply. The reference starts by itself and settles within 2 us of the end of a 10 us ramp.
+2. Release rst_n once the supply has been stable for 2 us, with clk_ref running.
+3. hopvernier_trim searches the five trim bits, MSB first from 10000. For each bit it waits 32 clk_ref cycles for the array's gate line, runs the slow ring for 16 cycles (320 ns) while a ripple counter counts its edges, and reads the count two cycles after the ring stops. The bit is kept while the count is at most 161 (N_KEEP) and no overflow occurred, which centres the period on 2.00 ns.
+4. done rises 252 clk_ref cycles (5.04 us) after rst_n is released: two cycles of reset synchroniser and five trials of 50 cycles. The trim code then stays fixed until the next reset.
+
+The trim is taken once, at the operating temperature. Drift of the period after the trim is not bounded. START and STOP have no effect during the search, because the launch gates are enabled by done.
+
+## Conversion timing
+
+| Parameter | Value | Source |
+|---|---|---|
+| START and STOP pulse width | 1 ns or more (the width the benches apply; shorter pulses were not simulated) | whole circuit, extracted core |
+| clr low to START | 2.5 ns or more, the time the launch latches need to arm at ss_cold | extracted core (step bench) |
+| eoc after STOP | EOC_LATENCY | whole circuit, extracted core (transfer-curve record) |
+| code valid | at the rising edge of eoc, held in static storage until clr rises | whole circuit (code_at_eoc rows, every corner) |
+| Range | codes 0 to 19 for Tin of 0 to 1.95 ns; Tin at or beyond about Ts reads 0 | whole circuit (top_t1920, top_t1950 rows) |
+
+eoc also clears the launch latches, which stops both rings, so a held code draws no ring current.
+
+## Performance
+
+Every figure names its source: the whole circuit at transistor level with the extracted core (reference and detector as schematics), the extracted core with the schematic reference, or the model. Figures marked CI come from the run of `.ci/run` on CIHASH. The model's figures come from the model bench (hopvernier/model_bench.py), which fits a ring law on simulated slow-ring periods and is recorded in `doc/model.md`.
+
+| Parameter | Limit | tt | ss_cold | ff_hot | Source | Run |
+|---|---|---|---|---|---|---|
+| Trimmed step Ts - Tf | 93 to 107 ps | 97.3 ps | 100.9 ps | 98.1 ps | extracted core | CI |
+| Step sigma, 30 mismatch samples at tt | at most 5 ps | 2.66 ps | | | extracted core | CI |
+| Step sigma, 10 mismatch samples | at most 5 ps | 3.27 ps | 3.66 ps | 4.21 ps | extracted core | `make step-record` |
+| Step over those samples | | 92.5 to 104.1 ps | 95.9 to 106.5 ps | 90.6 to 104.8 ps | extracted core | `make step-record` |
+| Conversion error, Tin = 0.25, 0.75, 1.25, 1.85 ns | within 2 LSB | within 0.50 LSB | within 0.50 LSB | within 0.50 LSB | whole circuit | CI |
+| Trimmed slow period | 1.95 to 2.05 ns | 2.029 ns | TP_SS | TP_FF | whole circuit | CI |
+| Conversion power | at most 1.5 mW | 1.44 mW | | | whole circuit | CI |
+| Reference settling after a 10 us ramp | at most 2 us | REF_TT | REF_SS | REF_FF | schematic reference, extracted core | CI |
+| Untrimmed step, trim code 16 (stretch) | 85 to 115 ps | 90.3 ps | 121.1 ps | 69.5 ps | extracted core | CI |
+| INL over 0 to 1.9 ns | at most 0.5 LSB | INL_TT | INL_SS | INL_FF | model | `make model-record` |
+| Model step against transistor step | within 5% | AGR_TT | AGR_SS | AGR_FF | model and extracted core | `make model-record` |
+| Accumulated jitter at 19 cycles, rms (stretch) | at most 0.2 LSB | JIT_TT | JIT_SS | JIT_FF | model, an estimate from .noise of one ring stage | `make model-record` |
+| Step sigma from mirror mismatch alone | | SIG_TT | SIG_SS | SIG_FF | model | `make model-record` |
+
+The mismatch samples of the step record show that the step of a single part can leave the nominal limit of 93 to 107 ps (90.6 ps in one of the 10 samples at ff_hot), although the sigma stays within its limit at every corner. The model's mirror mismatch, from the kit's threshold mismatch (3.36 mV um for nfet_01v8) and the units' gm/Id, explains only part of the sigma. The rest comes from the ring devices' own mismatch, which the model does not include.
+
+The jitter figure is an estimate. ngspice has no periodic noise analysis, so the model takes the noise of one slow-ring stage held at its switching point from .noise (with the array units and the reference's poly resistors, whose noise the bench checks is present), divides it by the ring node's slew rate from the transient, and accumulates the ten transitions of each period and 19 periods of each ring as independent.
+
+## Trim logic
+
+| Figure | Value | Source |
+|---|---|---|
+| Self-checking testbench | 39 trim searches, 0 failures, 0 unknown outputs after reset | Icarus, trim_tb, CI |
+| Worst slack, slow corner (ss, 100 C, 1.60 V, 5% derate) | SLACK_SS | routed, trim_flow, CI |
+| Worst slack, fast corner (ff, -40 C, 1.95 V, 5% derate) | SLACK_FF | routed, trim_flow, CI |
+| Detailed-route violations | 0 | routed, trim_flow, CI |
+
+The ring-domain counter is timed with fs at 1.40 ns, below the fastest first trial period that the step bench measured (1.457 ns at ff_hot over 10 mismatch samples), and each ripple stage as its own clock.
+
+## Area
+
+| Block | Area (um2) | Source |
+|---|---|---|
+| hopvernier_core | 31,592 | drawn, bounding box of the layout (`doc/layout.md`) |
+| hopvernier_reference | about 12,600 | estimate from device footprints (`doc/area.md`) |
+| hopvernier_detector | about 1,600 | estimate from device footprints (`doc/area.md`) |
+| hopvernier_trim | 2,829 (core), 3,281 (die) | placed and routed by the flow script (113 cells) |
+
+The estimated blocks are not drawn. Their figures scale the footprint of their devices by the ratio that the drawn core shows between its area and its own device footprint, so they say nothing about routing of those blocks.
+
+## Plots
+
+![Transfer curve at the three corners](transfer-curve.png)
+
+The transfer curve comes from `make transfer-curve`, the whole circuit with the extracted core at each corner, Tin from 0 to 2.00 ns in 20 ps steps (`doc/transfer-curve.md`).
+
+![Step over corners and mismatch](step-corners.png)
+
+The step at each corner, nominal and over 10 fixed-seed mismatch samples, from `make step-record` (`doc/step-corners.md`).
+
+![Drawn core](layout.png)
+
+The drawn core, from `make layout-report`: the mirror array in the middle, the slow ring on the left and its mirror image, the fast ring, on the right.
+
+## Known limits
+
+- Intervals at or beyond the trimmed slow period wrap: Tin of about Ts plus the detector's offset reads 0, so the range ends between 1.95 and 2.00 ns, and nothing flags the wrap.
+- The trim is taken once, at start-up. Drift after the trim, with temperature or supply, is not bounded.
+- START and STOP pulses shorter than 1 ns were not simulated.
+- A STOP that rises before START sets err, and the code of that conversion is not valid.
+- The untrimmed step misses its stretch row at ff_hot (69.5 ps) and ss_cold (121.1 ps); the trim is required.
+- Only the core is drawn. The reference and the detector are schematics with estimated wire loads, and their areas are estimates.
