@@ -77,7 +77,9 @@ def read_csv(path, columns):
             raise RecordError(f"{path}: unknown corner {row['corner']!r}")
         try:
             for column in columns[1:]:
-                row[column] = float(row[column])
+                # an empty code is a conversion that gave no valid code
+                empty = column == "code" and row[column] == ""
+                row[column] = None if empty else float(row[column])
         except (TypeError, ValueError):
             raise RecordError(f"{path}: garbled row {row}")
     return rows
@@ -94,15 +96,20 @@ def plot_transfer(rows, png):
     tin = np.linspace(0.0, 2.0, 401)
     axes.step(tin, np.floor(tin / LSB_NS + 0.5), where="post", color="0.6", linewidth=1.0,
               label="ideal, 100 ps")
-    for corner in CORNERS:
-        points = sorted((row["tin_ns"], row["code"]) for row in rows if row["corner"] == corner)
+    for shift, corner in zip((0.0, -0.2, 0.2), CORNERS):
+        points = sorted((row["tin_ns"], row["code"]) for row in rows
+                        if row["corner"] == corner and row["code"] is not None)
+        missing = [row["tin_ns"] for row in rows if row["corner"] == corner and row["code"] is None]
         if points:
             x, y = zip(*points)
-            axes.plot(x, y, ".", color=COLOURS[corner], markersize=4, label=corner)
+            axes.step(x, np.asarray(y) + shift, where="post", color=COLOURS[corner], linewidth=1.0,
+                      label=f"{corner} (drawn {shift:+.1f} code)" if shift else corner)
+        if missing:
+            axes.plot(missing, [-0.3] * len(missing), "x", color=COLOURS[corner], label=f"{corner}, no code")
     axes.set_xlabel("Tin (ns)")
     axes.set_ylabel("code")
     axes.set_xlim(0.0, 2.0)
-    axes.set_ylim(-0.5, 31.5)
+    axes.set_ylim(-0.5, 21.5)
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper left", fontsize=8)
     axes.set_title("Transfer curve, whole circuit, extracted core", fontsize=10)

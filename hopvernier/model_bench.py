@@ -169,14 +169,18 @@ class Bench:
     def trial(self, code):
         if code in self.trials:
             return self.trials[code]
-        data = self.core_run(f"trial_{code:02d}", code, False, TRIAL_END,
-                             ["v(fs)", "v(cal)", "i(vprobe)"] + [f"v({node})" for node in HELD_NODES])
-        time = measure.vector(data, "time")
-        fs = measure.vector(data, "v(fs)")
-        half = self.vdd / 2
-        rises = measure.crossings(time, fs, half, "rise")
-        launch = measure.crossings(time, measure.vector(data, "v(cal)"), half, "rise")
         last = 1 + TRIAL_PERIODS
+        half = self.vdd / 2
+        # a ring slower than the trim's reach needs a longer run for its edges
+        for end in (TRIAL_END, 2 * TRIAL_END, 4 * TRIAL_END):
+            data = self.core_run(f"trial_{code:02d}", code, False, end,
+                                 ["v(fs)", "v(cal)", "i(vprobe)"] + [f"v({node})" for node in HELD_NODES])
+            time = measure.vector(data, "time")
+            fs = measure.vector(data, "v(fs)")
+            rises = measure.crossings(time, fs, half, "rise")
+            launch = measure.crossings(time, measure.vector(data, "v(cal)"), half, "rise")
+            if rises.size > last:
+                break
         if rises.size <= last or launch.size < 1:
             raise BenchError(f"trial at code {code}: {rises.size} fs edges, {last + 1} needed")
         period = (rises[last] - rises[1]) / TRIAL_PERIODS
@@ -205,12 +209,15 @@ class Bench:
         return sorted(set(codes))
 
     def two_rings(self, code):
-        data = self.core_run("two_rings", code, True, EDGE_END,
-                             ["v(fs)", "v(ff)", "v(cal)", f"v(xcore.{STAGE_NODE})"])
-        time = measure.vector(data, "time")
         half = self.vdd / 2
-        slow = measure.crossings(time, measure.vector(data, "v(fs)"), half, "rise")
-        fast = measure.crossings(time, measure.vector(data, "v(ff)"), half, "rise")
+        for end in (EDGE_END, 2 * EDGE_END):
+            data = self.core_run("two_rings", code, True, end,
+                                 ["v(fs)", "v(ff)", "v(cal)", f"v(xcore.{STAGE_NODE})"])
+            time = measure.vector(data, "time")
+            slow = measure.crossings(time, measure.vector(data, "v(fs)"), half, "rise")
+            fast = measure.crossings(time, measure.vector(data, "v(ff)"), half, "rise")
+            if slow.size >= EDGES and fast.size >= EDGES:
+                break
         if slow.size < EDGES or fast.size < EDGES:
             raise BenchError(f"two-ring run: {slow.size} slow and {fast.size} fast edges, {EDGES} needed")
         node = measure.vector(data, f"v(xcore.{STAGE_NODE})")

@@ -64,12 +64,19 @@ def test_read_csv(tmp_path):
     ("corner,tin_ns,code\nnokit,0.1,1\n", "unknown corner"),
     ("corner,tin_ns,code\ntt,0.1,one\n", "garbled"),
     ("corner,tin_ns,code\n", "no rows"),
+    ("corner,tin_ns,code\ntt,,1\n", "garbled"),
 ])
 def test_read_csv_bad_input(tmp_path, text, words):
     path = tmp_path / "curve.csv"
     path.write_text(text)
     with pytest.raises(RecordError, match=words):
         plots.read_csv(path, ("corner", "tin_ns", "code"))
+
+
+def test_read_csv_keeps_a_failed_conversion(tmp_path):
+    path = tmp_path / "curve.csv"
+    path.write_text("corner,tin_ns,code\ntt,0.10,\n")
+    assert plots.read_csv(path, ("corner", "tin_ns", "code"))[0]["code"] is None
 
 
 def test_missing_csv_fails(tmp_path):
