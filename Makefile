@@ -4,7 +4,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/hopvernier.toml
 
-.PHONY: all setup rtl layout layout-report convert convert-mismatch trim-start-held headroom block-currents step-record model-record area-estimate plots test signoff clean
+.PHONY: all setup rtl layout layout-report convert convert-mismatch trim-start-held headroom block-currents step-record model-record area-estimate transfer-curve plots test signoff clean
 
 all: rtl
 
@@ -107,6 +107,15 @@ area-estimate: setup
 	{ echo '# Area'; echo; \
 	  echo 'Written by `make area-estimate`. The core is measured on its drawn layout (bounding box, from `make layout-report`). The other blocks are not drawn, so their areas are estimates: the footprint of their devices as the kit'"'"'s generators draw them, times the ratio of drawn area to device footprint found in the core. The trim logic is placed and routed by the flow script and is not listed here.'; \
 	  echo; $(VPY) -m hopvernier.area $$(sed -n 's/.* um, \([0-9.]*\) um2 as a bounding box.*/\1/p' doc/layout.md); } > doc/area.md
+
+# Twelve runs of 15 to 20 minutes, four at a time. Each corner's intervals
+# are split over parts 1 to 4 of the deck.
+transfer-curve: setup layout
+	mkdir -p build/records
+	-signoff sim benches/records.toml transfer --corner tt,ss_cold,ff_hot --samples 0 \
+		--at part=1,2,3,4 -j 4 --out build/records/transfer > build/records/transfer.log 2>&1
+	$(VPY) -m hopvernier.measure transfer-record build/records/transfer \
+		--corners tt,ss_cold,ff_hot --csv doc/transfer-curve.csv --markdown doc/transfer-curve.md
 
 # Datasheet plots from the committed records
 plots: setup

@@ -833,7 +833,8 @@ def _summary(corner, analysis, runs):
     starts = analysis["starts"]
     if not starts:
         return "no valid conversion."
-    text = (f"codes {min(starts)} to {max(starts)} below the wrap, "
+    reach = " below the wrap" if analysis["wraps"] else ", with no wrap up to the last interval"
+    text = (f"codes {min(starts)} to {max(starts)}{reach}, "
             f"{len(analysis['steps'])} rising steps, {len(analysis['decreases'])} decreases, "
             f"{len(analysis['wraps'])} wraps, {len(analysis['missing'])} codes never read, "
             f"{invalid} conversions without a valid code and {lost} intervals of failed runs.")
