@@ -383,3 +383,75 @@ itself.
      - Kept as it is, because the planted fault is defined as the slow
        ring's stage load doubled. A smaller asymmetric load was not planted.
      - The faults check.
+
+Results
+-------
+
+Every locked row after this work, from the run of ``.ci/run`` on a clean
+clone of commit bd25a0e. The worst value over the three corners is given;
+the README carries each row's corner and the project's own rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 16 24
+
+   * - Row
+     - Limit
+     - Worst
+     - Source
+   * - Conversion error, Tin = 0.25, 0.75, 1.25 and 1.85 ns
+     - within 2 LSB
+     - 0.50 LSB
+     - whole circuit, extracted core
+   * - Trimmed slow-ring period
+     - 1.95 to 2.05 ns
+     - 2.029 ns
+     - whole circuit, extracted core
+   * - Conversion power at tt
+     - at most 1.5 mW
+     - 1.44 mW
+     - whole circuit, extracted core
+   * - Trimmed step
+     - 93 to 107 ps
+     - 97.3 ps
+     - extracted core
+   * - Step sigma, 30 samples at tt
+     - at most 5 ps
+     - 2.66 ps
+     - extracted core
+   * - Reference settling, ramp and zero state
+     - at most 2 us
+     - 0.38 us
+     - schematic reference, extracted core
+   * - Reference loop gain
+     - at most -1 dB
+     - -9.04 dB
+     - schematic reference, extracted core
+   * - INL over 0 to 1.9 ns
+     - at most 0.5 LSB
+     - 0.051 LSB
+     - model
+   * - Model step against the transistors' step
+     - within 5%
+     - +0.77%
+     - model against extracted core
+   * - Accumulated jitter at 19 cycles (stretch)
+     - at most 0.2 LSB
+     - 0.014 LSB
+     - model, an estimate from .noise of one ring stage
+   * - Untrimmed step (stretch)
+     - 85 to 115 ps
+     - 69.5 ps, missed
+     - extracted core
+   * - Trim testbench failures, cases, unknown outputs
+     - 0, at least 32, 0
+     - 0, 39, 0
+     - Icarus, RTL
+   * - Trim logic slack at the slow and fast corners, 5% derate
+     - at least 0 ns
+     - 0.193 ns
+     - routed
+   * - Trim logic route violations
+     - 0
+     - 0
+     - routed

@@ -18,8 +18,17 @@ hopvernier is a trimmed-bias, start-gated vernier time-to-digital core on SKY130
 | hopvernier_reference | `ip/hopvernier_reference.spice` | beta multiplier on res_high_po with a CTAT leg, start-up, trim DAC Iout = Iu (22 + code) |
 | hopvernier_core | `ip/hopvernier_core.spice`, `ip/hopvernier_mirror_array.spice`, `ip/hopvernier_ring.spice`, drawn by `layout/hopvernier_core.tcl` | input buffers, edge-set launch latches, AO21 launch gates, cascode bias, mirror array (8 masters, 32 slow units, 34 fast units, 44 dummies), two identical tail-fed rings with two output taps each |
 | hopvernier_detector | `ip/hopvernier_detector.spice` | three TSPC flip-flops, range flag, order flag, static eoc latch, 5-bit static counter with preset |
-| hopvernier_trim | `rtl/hopvernier_trim.sv` | successive-approximation trim search, run in ngspice through d_cosim and Icarus |
+| hopvernier_trim | `rtl/hopvernier_trim.sv` | successive-approximation trim search with an 8-bit ripple counter and its overflow bit, run in ngspice through d_cosim and Icarus |
 | hopvernier | `ip/hopvernier.spice` | top level, included by the benches |
+
+Beside the circuits the project holds the model and the trim logic's own checks:
+
+| Part | Files | Contents |
+|---|---|---|
+| model | `hopvernier/model.py`, `hopvernier/model_bench.py` | the vernier's equations (ring law, unit ratio, count rule, transfer curve, mirror mismatch, accumulated jitter) and the `model` bench that fits them to simulations of the core and the reference |
+| trim testbench | `benches/trim_tb.sv`, `benches/trim_tb.sh` | self-checking Icarus testbench of hopvernier_trim around a behavioural slow ring, with a reset test |
+| trim flow | `flow/` | the kit's stock OpenROAD flow on hopvernier_trim, sky130hd, slow and fast corners with a 5% derate |
+| datasheet | `doc/datasheet.md` | what the IP does, its pins, timing, figures with their sources, area and plots |
 
 The rings have no per-stage starving devices. All five stages of a ring pull down into one tail node that its array units sink directly, because separate starving devices large enough for matching dump their channel charge into the ring nodes (see `doc/failures/core-starving-charge-dump.md`). The period then goes as about I^-0.85, so the units are split 32 to 34 instead of 19 to 20.
 
@@ -42,11 +51,11 @@ The core is the drawn block. Its layout is one Magic script built from the kit's
 
 trim[4:0], cal and fs run between hopvernier_trim and the analog blocks and are not pins of the IP.
 
-A conversion goes as follows. After power-up, rst_n is released once the supply has been stable for 2 us, and the trim takes 250 clk_ref cycles (5 us) until done rises. With clr high the detector and the latches are cleared; clr low arms them. The rising edge of START sets the slow latch and launches the slow ring, the rising edge of STOP sets the fast latch and launches the fast ring, and eoc rises once the counter has settled. eoc also clears the latches, which stops both rings, so the code and eoc hold in static storage until clr rises again.
+A conversion goes as follows. After power-up, rst_n is released once the supply has been stable for 2 us, and the trim takes 252 clk_ref cycles (5.04 us, two of them in the reset synchroniser) until done rises. With clr high the detector and the latches are cleared; clr low arms them. The rising edge of START sets the slow latch and launches the slow ring, the rising edge of STOP sets the fast latch and launches the fast ring, and eoc rises once the counter has settled. eoc also clears the latches, which stops both rings, so the code and eoc hold in static storage until clr rises again.
 
 ## Set-up and use
 
-The project needs `signoff`, the sign-off command installed on these machines, together with ngspice, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Two commands do all the set-up on a fresh machine:
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. Python packages (numpy, scipy, pytest, matplotlib) are installed from PyPI into `build/venv` by the first command. Two commands do all the set-up on a fresh machine:
 
 ```
 make convert    # one whole-circuit conversion at tt: builds the Python environment, the trim logic and the drawn core, prints the trim code and the four codes
@@ -59,7 +68,7 @@ make test       # the pytest tests that CI runs
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit a6e9513, with an empty HOME: rc 0, 21 minutes of wall time on 8 cores and 137 minutes of simulation added up over its 74 runs, plus 2 minutes for the fault copies (the three longest: convert at ff_hot 17.5, ss_cold 17.2 and tt 16.8 minutes). They are copied from the `spec/table.md` files that `signoff run` wrote. `signoff run signoff/hopvernier_core.toml` ended `SIGNOFF PASS`, and `signoff run signoff/hopvernier.toml` ended `SIGNOFF OPEN` with only the rows of signoff/pending open. Every bench simulates the core from its layout (capacitance only); the reference and the detector are schematics with estimated wire loads. The commit after a6e9513 changes only this paragraph and the sweep rows below.
+All figures below come from one run of `.ci/run` on a clean clone of commit bd25a0e, with an empty HOME: rc 0, 24 minutes of wall time on 8 cores, about 137 minutes of simulation added up over its 79 runs from their files' times, plus 4 minutes for the fault copies (the three longest: convert at ss_cold 16.8, ff_hot 16.1 and tt 15.3 minutes), and 112 pytest tests passed. They are copied from the `spec/table.md` files that `signoff run` wrote. `signoff run signoff/hopvernier_core.toml` ended `SIGNOFF PASS`, and `signoff run signoff/hopvernier.toml` ended `SIGNOFF PASS`, and signoff/pending lists no open row. Every analog bench simulates the core from its layout (capacitance only); the reference and the detector are schematics with estimated wire loads. signoff's own lines call such runs "schematic" because those two blocks are. The commits after bd25a0e change only documents (this README, the datasheet and the design review).
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -77,13 +86,27 @@ All figures below come from one run of `.ci/run` on a clean clone of commit a6e9
 | Reference settling after a 10 us ramp | at most 2 us | 0 us | tt | schematic reference, extracted core | met |
 | Reference settling from the zero state | at most 2 us | 0.38 us | ss_cold | schematic reference, extracted core | met |
 | Reference loop gain, peak | at most -1 dB | -9.04 dB | ss_cold | schematic reference, extracted core | met |
-| INL (model) | at most 0.5 LSB | | | | pending, model not built |
-| Model agreement | within 5% | | | | pending, model not built |
-| Jitter (model, stretch) | at most 0.2 LSB | | | | not measured, model not built |
-| Trim bench failures, cases, unknown outputs | 0, at least 32, 0 | | | | pending, bench not built |
-| Trim logic slack (slow, fast) and route violations | at least 0 ns, 0 | | | | pending, flow not built |
+| INL over 0 to 1.9 ns | at most 0.5 LSB | 0.051 LSB | ss_cold | model, edge times from the extracted core | met |
+| Model step against the transistors' step | within 5% | +0.77% | ff_hot | model against extracted core | met |
+| Accumulated jitter at 19 cycles (stretch) | at most 0.2 LSB rms | 0.014 LSB | ff_hot | model, an estimate from .noise of one ring stage | met |
+| Trim testbench failures | 0 | 0 | no corner | Icarus, RTL | met |
+| Trim testbench cases | at least 32 | 39 | no corner | Icarus, RTL | met |
+| Unknown outputs after reset | 0 | 0 | no corner | Icarus, RTL | met |
+| Trim logic slack, slow corner, 5% derate | at least 0 ns | 0.359 ns | ss, 100 C, 1.60 V | routed | met |
+| Trim logic slack, fast corner, 5% derate | at least 0 ns | 0.193 ns | ff, -40 C, 1.95 V | routed | met |
+| Trim logic detailed-route violations | 0 | 0 | routed once | routed | met |
 
-The core configuration also passed DRC (the kit's KLayout deck and Magic's full rules), LVS against the schematic, extraction, and its planted fault; the models configuration's planted fault passed too.
+The core configuration also passed DRC (the kit's KLayout deck and Magic's full rules), LVS against the schematic, extraction, and its planted fault (narrow_unit fails LVS). The models configuration's three planted faults were caught: equal_units fails the step, ring_load (the slow ring's stage load doubled, in the layout script and the schematic) fails model_agreement, and sar_comparison (the SAR comparison inverted) fails the trim testbench.
+
+The model's figures at each corner, from the same run and recorded by `make model-record` in `doc/model.md`:
+
+| Corner | Trim code | Ring law exponent | Model step (ps) | Transistor step (ps) | Agreement | INL (LSB) | Step sigma from mirror mismatch (ps) | Jitter, .noise estimate (LSB rms) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 13 | 0.830 | 97.28 | 97.57 | -0.30% | 0.011 | 1.90 | 0.013 |
+| ss_cold | 25 | 0.860 | 100.97 | 100.83 | +0.14% | 0.051 | 2.20 | 0.011 |
+| ff_hot | 4 | 0.826 | 98.02 | 97.28 | +0.77% | 0.045 | 1.82 | 0.014 |
+
+The model fits T = A I^-alpha to the slow ring's periods at six trim codes around the trimmed one, with the tail current taken as 32/8 of the masters' current, and predicts the fast ring from 34/8 of it. The transistor step is the slope of the slow and fast edge-time difference over cycles 1 to 19 of one run with both rings at the trimmed code, and the INL is the endpoint INL of the code transitions that the same edge times give. The mirror mismatch comes from the kit's threshold mismatch of nfet_01v8 (3.36 mV um) and the masters' gm/Id. It gives 1.9 ps at tt against the 2.66 ps of the 30-sample run; the rest comes from the rings' own devices, which the model leaves out. The jitter is an estimate: ngspice has no periodic noise analysis, so the bench takes the integrated .noise of one slow-ring stage held at its switching point, with the array units and the reference's poly resistors (both checked to make noise), divides it by the ring node's slew rate, and accumulates the ten transitions of each period over 19 cycles of both rings as independent.
 
 The project's own rows, met at all three corners in the same run unless the status says otherwise:
 
@@ -103,8 +126,6 @@ The project's own rows, met at all three corners in the same run unless the stat
 | Trim code, 10 mismatch samples at ss_cold and ff_hot (trim_margin_code) | 2 to 29 | 4 to 27 | ff_hot, ss_cold |
 | Trimmed period by the count rule, same samples (trim_margin_period) | 1.95 to 2.05 ns | 1.978 to 2.025 ns | ss_cold, ff_hot |
 
-An earlier CI run, on commit 129be13, had the sweep over 0.84 to 1.00 ns, less than two code steps, and missed sweep_transitions at tt with one transition; every other figure of that run equals the ones above.
-
 The trim and the untrimmed period, from the step bench in the same run (the step bench applies the trim logic's count rule, N_keep = 161, to the periods it measures):
 
 | Corner | Trim code | Trimmed Ts (ns) | Step (ps) | Untrimmed Ts at code 16 (ns) |
@@ -112,6 +133,8 @@ The trim and the untrimmed period, from the step bench in the same run (the step
 | tt | 13 | 1.982 | 97.3 | 1.851 |
 | ss_cold | 24 | 2.011 | 100.9 | 2.376 |
 | ff_hot | 4 | 2.023 | 98.1 | 1.480 |
+
+At ss_cold the model bench, the sweep and the transfer-curve decks pick code 25 where the step bench picks 24. The step bench measures each trial with both rings running, which shortens the slow period at code 25 enough for its count to pass N_keep; the others run the slow ring alone, as the trim logic does, and keep code 25 (1.988 ns in the model bench's trial, against 2.025 ns at code 24).
 
 The reference gives Iout = Iu (22 + code), a reach of 2.41 to 1 in current, and the extracted core trims to codes 4 to 24 at the locked corners and to 4 to 27 over the mismatch samples. The crossings of the supply and the resistor corner, run once outside CI, are in `doc/crossings.md`, the trim-reach attempts in `doc/attempts/trim-reach.md`, the headroom of every current-setting device at ss_cold in `doc/headroom.md`, and the drawn core's ring capacitances and picture in `doc/layout.md` (31,592 um2 as a bounding box).
 
@@ -124,7 +147,20 @@ Each block's supply current at tt while converting, from `make block-currents` (
 | hopvernier_detector | 49.8 |
 | whole circuit | 630.6 |
 
-Records made by make targets outside CI, each written with its run's output: `doc/convert-mismatch.md` (`make convert-mismatch`, 5 samples at tt, every error within 0.5 LSB, trim codes 11 to 14), `doc/trim-start-held.md` (`make trim-start-held`, START held high through the search trims to code 12 and 2.0291 ns, as with START pulsing), `doc/headroom.md` (`make headroom`), `doc/block-currents.md` (`make block-currents`) and `doc/layout.md` (`make layout-report`).
+Records made by make targets outside CI, each written with its run's output, failures too:
+
+| Target | Record | What it shows |
+|---|---|---|
+| `make transfer-curve` | `doc/transfer-curve.md`, `doc/transfer-curve.csv` | the whole circuit at the three corners, Tin from 0 to 2.00 ns in 20 ps steps: codes 0 to 20, no decrease, no missing code, no wrap, every conversion valid |
+| `make step-record` | `doc/step-corners.md`, `doc/step-corners.csv` | the step at each corner, nominal and with 10 mismatch samples: sigma 3.27, 3.66 and 4.21 ps, single samples from 90.6 to 106.5 ps |
+| `make model-record` | `doc/model.md` | the model bench at the three corners |
+| `make area-estimate` | `doc/area.md` | the drawn core's area and the other blocks' estimated areas |
+| `make plots` | `doc/transfer-curve.png`, `doc/step-corners.png` | the datasheet's plots, from the records above |
+| `make convert-mismatch` | `doc/convert-mismatch.md` | 5 samples at tt, every error within 0.5 LSB, trim codes 11 to 14 |
+| `make trim-start-held` | `doc/trim-start-held.md` | START held high through the search trims to code 12 and 2.0291 ns, as with START pulsing |
+| `make headroom`, `make block-currents`, `make layout-report` | `doc/headroom.md`, `doc/block-currents.md`, `doc/layout.md` | headroom at ss_cold, supply current by block, the drawn core |
+
+The datasheet, `doc/datasheet.md`, gathers the figures with their sources, the trim procedure, the conversion timing, the area and the plots.
 
 ## Known limits
 
@@ -132,4 +168,5 @@ Records made by make targets outside CI, each written with its run's output: `do
 - START and STOP must each stay high for at least 1 ns, the width the benches show, and START must come at least 2.5 ns after clr falls, the time the launch latches need to arm at ss_cold.
 - The trim is taken once, at start-up and at the operating temperature. Drift after the trim is not bounded.
 - A STOP that rises before START sets err, and the code of that conversion is not valid.
-- Only the core is drawn. The reference and the detector are schematics with estimated wire loads, so their area is not known yet.
+- Only the core is drawn. The reference and the detector are schematics with estimated wire loads, so their areas are estimates (`doc/area.md`).
+- A single part's step can leave 93 to 107 ps under mismatch: one of the 10 samples at ff_hot in `make step-record` gave 90.6 ps, although the sigma stays within 5 ps at every corner.

@@ -51,15 +51,15 @@ The trim is taken once, at the operating temperature. Drift of the period after 
 |---|---|---|
 | START and STOP pulse width | 1 ns or more (the width the benches apply; shorter pulses were not simulated) | whole circuit, extracted core |
 | clr low to START | 2.5 ns or more, the time the launch latches need to arm at ss_cold | extracted core (step bench) |
-| eoc after STOP | EOC_LATENCY | whole circuit, extracted core (transfer-curve record) |
+| eoc after STOP | about (code + 2) fast-ring periods, at most about 44 ns at code 20; every conversion of the transfer-curve record, which leaves 22 ns + 20 Tin from clr release to clr rising, saw eoc | whole circuit, extracted core (`make transfer-curve`) |
 | code valid | at the rising edge of eoc, held in static storage until clr rises | whole circuit (code_at_eoc rows, every corner) |
-| Range | codes 0 to 19 for Tin of 0 to 1.95 ns; Tin at or beyond about Ts reads 0 | whole circuit (top_t1920, top_t1950 rows) |
+| Range | codes 0 to 20 for Tin of 0 to 2.00 ns, no missing code and no wrap below 2.00 ns at any corner; Tin beyond about Ts plus the detector's offset wraps to 0 | whole circuit (`make transfer-curve`, top_t1920 and top_t1950 rows) |
 
 eoc also clears the launch latches, which stops both rings, so a held code draws no ring current.
 
 ## Performance
 
-Every figure names its source: the whole circuit at transistor level with the extracted core (reference and detector as schematics), the extracted core with the schematic reference, or the model. Figures marked CI come from the run of `.ci/run` on CIHASH. The model's figures come from the model bench (hopvernier/model_bench.py), which fits a ring law on simulated slow-ring periods and is recorded in `doc/model.md`.
+Every figure names its source: the whole circuit at transistor level with the extracted core (reference and detector as schematics), the extracted core with the schematic reference, or the model. Figures marked CI come from the run of `.ci/run` on a clean clone of commit bd25a0e. The model's figures come from the model bench (hopvernier/model_bench.py), which fits a ring law on simulated slow-ring periods and is recorded in `doc/model.md`.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
@@ -68,14 +68,14 @@ Every figure names its source: the whole circuit at transistor level with the ex
 | Step sigma, 10 mismatch samples | at most 5 ps | 3.27 ps | 3.66 ps | 4.21 ps | extracted core | `make step-record` |
 | Step over those samples | | 92.5 to 104.1 ps | 95.9 to 106.5 ps | 90.6 to 104.8 ps | extracted core | `make step-record` |
 | Conversion error, Tin = 0.25, 0.75, 1.25, 1.85 ns | within 2 LSB | within 0.50 LSB | within 0.50 LSB | within 0.50 LSB | whole circuit | CI |
-| Trimmed slow period | 1.95 to 2.05 ns | 2.029 ns | TP_SS | TP_FF | whole circuit | CI |
+| Trimmed slow period | 1.95 to 2.05 ns | 2.029 ns | 1.984 ns | 2.010 ns | whole circuit | CI |
 | Conversion power | at most 1.5 mW | 1.44 mW | | | whole circuit | CI |
-| Reference settling after a 10 us ramp | at most 2 us | REF_TT | REF_SS | REF_FF | schematic reference, extracted core | CI |
+| Reference settling after a 10 us ramp | at most 2 us | 0 us | 0 us | 0 us | schematic reference, extracted core | CI |
 | Untrimmed step, trim code 16 (stretch) | 85 to 115 ps | 90.3 ps | 121.1 ps | 69.5 ps | extracted core | CI |
-| INL over 0 to 1.9 ns | at most 0.5 LSB | INL_TT | INL_SS | INL_FF | model | `make model-record` |
-| Model step against transistor step | within 5% | AGR_TT | AGR_SS | AGR_FF | model and extracted core | `make model-record` |
-| Accumulated jitter at 19 cycles, rms (stretch) | at most 0.2 LSB | JIT_TT | JIT_SS | JIT_FF | model, an estimate from .noise of one ring stage | `make model-record` |
-| Step sigma from mirror mismatch alone | | SIG_TT | SIG_SS | SIG_FF | model | `make model-record` |
+| INL over 0 to 1.9 ns | at most 0.5 LSB | 0.011 LSB | 0.051 LSB | 0.045 LSB | model | `make model-record` |
+| Model step against transistor step | within 5% | -0.30% | +0.14% | +0.77% | model and extracted core | `make model-record` |
+| Accumulated jitter at 19 cycles, rms (stretch) | at most 0.2 LSB | 0.013 LSB | 0.011 LSB | 0.014 LSB | model, an estimate from .noise of one ring stage | `make model-record` |
+| Step sigma from mirror mismatch alone | | 1.90 ps | 2.20 ps | 1.82 ps | model | `make model-record` |
 
 The mismatch samples of the step record show that the step of a single part can leave the nominal limit of 93 to 107 ps (90.6 ps in one of the 10 samples at ff_hot), although the sigma stays within its limit at every corner. The model's mirror mismatch, from the kit's threshold mismatch (3.36 mV um for nfet_01v8) and the units' gm/Id, explains only part of the sigma. The rest comes from the ring devices' own mismatch, which the model does not include.
 
@@ -86,8 +86,8 @@ The jitter figure is an estimate. ngspice has no periodic noise analysis, so the
 | Figure | Value | Source |
 |---|---|---|
 | Self-checking testbench | 39 trim searches, 0 failures, 0 unknown outputs after reset | Icarus, trim_tb, CI |
-| Worst slack, slow corner (ss, 100 C, 1.60 V, 5% derate) | SLACK_SS | routed, trim_flow, CI |
-| Worst slack, fast corner (ff, -40 C, 1.95 V, 5% derate) | SLACK_FF | routed, trim_flow, CI |
+| Worst slack, slow corner (ss, 100 C, 1.60 V, 5% derate) | 0.359 ns (setup, count[0] toggle at fs = 1.40 ns) | routed, trim_flow, CI |
+| Worst slack, fast corner (ff, -40 C, 1.95 V, 5% derate) | 0.193 ns (hold, reset synchroniser) | routed, trim_flow, CI |
 | Detailed-route violations | 0 | routed, trim_flow, CI |
 
 The ring-domain counter is timed with fs at 1.40 ns, below the fastest first trial period that the step bench measured (1.457 ns at ff_hot over 10 mismatch samples), and each ripple stage as its own clock.
