@@ -68,7 +68,7 @@ make test       # the pytest tests that CI runs
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit bd25a0e, with an empty HOME: rc 0, 24 minutes of wall time on 8 cores, about 137 minutes of simulation added up over its 79 runs from their files' times, plus 4 minutes for the fault copies (the three longest: convert at ss_cold 16.8, ff_hot 16.1 and tt 15.3 minutes), and 112 pytest tests passed. They are copied from the `spec/table.md` files that `signoff run` wrote. `signoff run signoff/hopvernier_core.toml` ended `SIGNOFF PASS`, and `signoff run signoff/hopvernier.toml` ended `SIGNOFF PASS`, and signoff/pending lists no open row. Every analog bench simulates the core from its layout (capacitance only); the reference and the detector are schematics with estimated wire loads. signoff's own lines call such runs "schematic" because those two blocks are. The commits after bd25a0e change only documents (this README, the datasheet and the design review).
+All figures below come from one run of `.ci/run` on a clean clone of commit bd25a0e, with an empty HOME: rc 0, 24 minutes of wall time on 8 cores, about 137 minutes of simulation added up over its 79 runs from their files' times, plus 4 minutes for the fault copies (the three longest: convert at ss_cold 16.8, ff_hot 16.1 and tt 15.3 minutes), and 112 pytest tests passed. They are copied from the `spec/table.md` files that `signoff run` wrote. `signoff run signoff/hopvernier_core.toml` ended `SIGNOFF PASS`, and `signoff run signoff/hopvernier.toml` ended `SIGNOFF PASS`, and signoff/pending lists no open row. Every analog bench simulates the core from its layout (capacitance only); the reference and the detector are schematics with estimated wire loads. signoff's own lines call such runs "schematic" because those two blocks are. The commit after bd25a0e changes only documents (this README, the datasheet and the design review) and removes the datasheet row from signoff/pending.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
