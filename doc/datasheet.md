@@ -51,7 +51,7 @@ The trim is taken once, at the operating temperature. Drift of the period after 
 |---|---|---|
 | START and STOP pulse width | 1 ns or more (the width the benches apply; shorter pulses were not simulated) | whole circuit, extracted core |
 | clr low to START | 2.5 ns or more, the time the launch latches need to arm at ss_cold | extracted core (step bench) |
-| eoc after STOP | about (code + 2) fast-ring periods, at most about 44 ns at code 20; every conversion of the transfer-curve record, which leaves 22 ns + 20 Tin from clr release to clr rising, saw eoc | whole circuit, extracted core (`make transfer-curve`) |
+| eoc after STOP | not recorded as a figure; every one of the 303 conversions of the transfer-curve record saw eoc within its slot, which leaves 22 ns + 20 Tin from clr release to clr rising | whole circuit, extracted core (`make transfer-curve`) |
 | code valid | at the rising edge of eoc, held in static storage until clr rises | whole circuit (code_at_eoc rows, every corner) |
 | Range | codes 0 to 20 for Tin of 0 to 2.00 ns, no missing code and no wrap below 2.00 ns at any corner; Tin beyond about Ts plus the detector's offset wraps to 0 | whole circuit (`make transfer-curve`, top_t1920 and top_t1950 rows) |
 
