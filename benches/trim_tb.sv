@@ -14,6 +14,9 @@ module trim_tb;
   localparam real ARCHITECTURE_HIGH = 1.009;  // upper ratio figure of the architecture, for the log only
   localparam int STEP_TRIAL_CYCLES = 32 + 25 + 3;  // settle, ring timeout and read
   localparam int DONE_CYCLES = 5 * 50 + 2 + 2 * STEP_TRIAL_CYCLES;
+  localparam int RERUN_DONE_CYCLES = DONE_CYCLES + 2 * STEP_TRIAL_CYCLES;  // with the step search run twice
+  localparam int CONFIRM_LOW = N_BEAT - 2;  // confirming counts that need no rerun
+  localparam int CONFIRM_HIGH = N_BEAT + 4;
   localparam int DONE_TIMEOUT = 600;
   localparam int HOLD_CYCLES = 100;  // reset held 2 us after the supply is stable
   localparam int WATCH_CYCLES = 100;
@@ -53,6 +56,7 @@ module trim_tb;
   logic done;
   logic [4:0] trim;
   logic [4:0] ratio;
+  logic trim_err;
 
   real latencies[3] = '{1.93, 1.89, 2.13};  // typical, fastest and slowest corner, ns
 
@@ -72,10 +76,18 @@ module trim_tb;
   real fast_duty = 0.5;
   bit bounce_enable = 1'b0;
 
+  // faults
+  bit fs_stuck_high = 1'b0;
+  bit fs_stuck_low = 1'b0;
+  bit lost_trials[1:4] = '{1'b0, 1'b0, 1'b0, 1'b0};  // step trials in which one beat is missed
+  logic fs_mask = 1'b0;
+  int lost_beats = 0;
+
   int failures = 0;
   int cases = 0;
   int period_cases = 0;
   int step_cases = 0;
+  int fault_cases = 0;
   int unknown_outputs = 0;
   int unknown_events = 0;
   int unchecked_periods = 0;
@@ -111,12 +123,13 @@ module trim_tb;
       .cal_f(cal_f),
       .done(done),
       .trim(trim),
-      .ratio(ratio)
+      .ratio(ratio),
+      .trim_err(trim_err)
   );
 
   always #10 clk_ref = ~clk_ref;
 
-  assign fs = fs_ring ^ fs_flip;
+  assign fs = fs_stuck_high || (!fs_stuck_low && ((fs_ring ^ fs_flip) || fs_mask));
 
   // RING MODEL
   // DAC current Iu (22 + code), tail-fed ring period as I^-0.85
@@ -220,6 +233,27 @@ module trim_tb;
     bounce_level = fs_ring;
   end
 
+  // LOST BEAT
+  // After the third beat of a chosen trial, fs is held high for one beat, so
+  // the sampler sees no low run and misses the fourth. The count then spans
+  // nine beats and reads about 1/8 high.
+  int trial_beats = 0;
+
+  always @(posedge dut.beat_clear) trial_beats = 0;
+
+  always @(posedge dut.beat) begin : lose_beat
+    int trial;
+    real beat_ns;
+    trial = trial_codes.size();
+    trial_beats++;
+    if (trial >= 1 && trial <= 4 && lost_trials[trial] && trial_beats == 3 && !$isunknown(ratio)) begin
+      beat_ns = slow_period(ring_ts16, trim) * beat_ratio(ring_ts16, trim, ratio);
+      lost_beats++;
+      fs_mask = 1'b1;
+      #(beat_ns) fs_mask = 1'b0;
+    end
+  end
+
   // STEP SEARCH RECORD
   always @(posedge cal_f) begin
     trial_start = $realtime;
@@ -236,6 +270,7 @@ module trim_tb;
     if ($isunknown(cal)) total++;
     if ($isunknown(cal_f)) total++;
     if ($isunknown(done)) total++;
+    if ($isunknown(trim_err)) total++;
     for (int i = 0; i < 5; i++) if ($isunknown(trim[i])) total++;
     for (int i = 0; i < 5; i++) if ($isunknown(ratio[i])) total++;
     return total;
@@ -248,8 +283,8 @@ module trim_tb;
     unknown_events++;
     failures++;
     if (unknown_events <= UNKNOWN_LINES)
-      $display("MISS unknown output at %0.3f ns (%s): cal %b, cal_f %b, done %b, trim %b, ratio %b",
-               $realtime, where, cal, cal_f, done, trim, ratio);
+      $display("MISS unknown output at %0.3f ns (%s): cal %b, cal_f %b, done %b, trim %b, ratio %b, trim_err %b",
+               $realtime, where, cal, cal_f, done, trim, ratio, trim_err);
   endtask
 
   always @(posedge clk_ref) begin
@@ -313,18 +348,33 @@ module trim_tb;
     #(phase) rst_n = 1'b1;
   endtask
 
-  // Returns 1 if trim, ratio, done, cal or cal_f moved in the cycles after done.
+  // Returns 1 if trim, ratio, trim_err, done, cal or cal_f moved in the cycles after done.
   task automatic watch_after_done(output bit moved);
     logic [4:0] final_trim = trim;
     logic [4:0] final_ratio = ratio;
+    logic final_error = trim_err;
     moved = 1'b0;
     repeat (WATCH_CYCLES) begin
       @(posedge clk_ref);
       #1;
-      if (trim !== final_trim || ratio !== final_ratio || done !== 1'b1 || cal !== 1'b0 || cal_f !== 1'b0)
+      if (trim !== final_trim || ratio !== final_ratio || trim_err !== final_error || done !== 1'b1 ||
+          cal !== 1'b0 || cal_f !== 1'b0)
         moved = 1'b1;
     end
   endtask
+
+  // A first confirming count outside its window runs the step search twice.
+  function automatic bit rerun_seen();
+    return readings.size() >= 2 && (readings[1] < CONFIRM_LOW || readings[1] > CONFIRM_HIGH);
+  endfunction
+
+  function automatic int done_bound();
+    return rerun_seen() ? RERUN_DONE_CYCLES : DONE_CYCLES;
+  endfunction
+
+  function automatic bit end_code(input logic [4:0] value);
+    return value === 5'd0 || value === 5'd31;
+  endfunction
 
   function automatic string trial_list();
     string text = "";
@@ -355,7 +405,7 @@ module trim_tb;
   // 97 to 103 ps wherever the rule code's step does. Beyond the reach the
   // code must be pinned at 0 or 31.
   task automatic check_step(input real ts16, input int code, inout string misses);
-    int rule, nearest, final_code;
+    int rule, nearest, final_code, expected_trials;
     real final_ratio, final_step, ts, search_ns;
     bit below, above;
 
@@ -397,15 +447,24 @@ module trim_tb;
       if (final_ratio > ARCHITECTURE_HIGH * RATIO_TARGET) above_architecture++;
     end
 
-    // Each 8-beat count must read within one count of its exact value. A
-    // timeout is accepted only where the exact count lies above 206, the
-    // estimate's threshold for code 31, since every such count ends alike.
-    if (readings.size() != 2 || trial_codes.size() != 2) begin
+    // Each 8-beat count must read within one count of its exact value, or
+    // of the nine-beat value in a trial with a lost beat. A timeout is
+    // accepted only where the exact count lies above 206, the estimate's
+    // threshold for code 31, since every such count ends alike. Two trials
+    // are run, or four with the second trial's count outside its window,
+    // and the third is at code 16.
+    expected_trials = rerun_seen() ? 4 : 2;
+    if (readings.size() != expected_trials || trial_codes.size() != expected_trials) begin
       failures++;
-      misses = {misses, $sformatf(" %0d trials and %0d readings, expected 2 and 2;", trial_codes.size(), readings.size())};
+      misses = {misses, $sformatf(" %0d trials and %0d readings, expected %0d and %0d;",
+                                  trial_codes.size(), readings.size(), expected_trials, expected_trials)};
     end else begin
+      if (expected_trials == 4 && trial_codes[2] != 16) begin
+        failures++;
+        misses = {misses, $sformatf(" rerun at code %0d, expected 16;", trial_codes[2])};
+      end
       foreach (readings[i]) begin
-        real exact = 8.0 * beat_ratio(ts16, code, trial_codes[i]);
+        real exact = (lost_trials[i + 1] ? 9.0 : 8.0) * beat_ratio(ts16, code, trial_codes[i]);
         if (readings[i] > 255) begin
           if (exact <= 206.0) begin
             failures++;
@@ -449,7 +508,7 @@ module trim_tb;
   task automatic run_case(input real ts16, input real latency, input bit fast_on);
     int nearest, cycles, code;
     real nearest_period, final_period, nearest_error, final_error, resolution;
-    bit code_ok, period_checked, period_ok, time_ok, moved;
+    bit code_ok, period_checked, period_ok, time_ok, moved, error_expected;
     string misses = "";
 
     period_cases++;
@@ -489,11 +548,19 @@ module trim_tb;
       misses = {misses, $sformatf(" period %0.4f ns, %0.2f%% from 2.00 ns;", final_period, 100.0 * final_error)};
     end
 
-    time_ok = done === 1'b1 && cycles <= DONE_CYCLES;
+    time_ok = done === 1'b1 && cycles <= done_bound();
     if (!time_ok) begin
       failures++;
       if (done !== 1'b1) misses = {misses, $sformatf(" done not risen after %0d cycles;", cycles)};
-      else misses = {misses, $sformatf(" done after %0d cycles, at most %0d;", cycles, DONE_CYCLES)};
+      else misses = {misses, $sformatf(" done after %0d cycles, at most %0d;", cycles, done_bound())};
+    end
+
+    // trim_err is set exactly where a search ended on code 0 or 31 or the
+    // fast ring was off, so a part inside the reach is never flagged.
+    error_expected = end_code(trim) || end_code(ratio) || !fast_on;
+    if (trim_err !== error_expected) begin
+      failures++;
+      misses = {misses, $sformatf(" trim_err %b, expected %b;", trim_err, error_expected)};
     end
 
     if (moved) begin
@@ -501,8 +568,8 @@ module trim_tb;
       misses = {misses, " trim, ratio, done, cal or cal_f moved after done;"};
     end
 
-    $display("case %0d: Ts16 %0.3f ns, latency %0.2f ns, code %0d (nearest %0d), period %0.4f ns (%0.2f%%), done after %0d cycles",
-             cases, ts16, latency, code, nearest, final_period, 100.0 * final_error, cycles);
+    $display("case %0d: Ts16 %0.3f ns, latency %0.2f ns, code %0d (nearest %0d), period %0.4f ns (%0.2f%%), done after %0d cycles, trim_err %b",
+             cases, ts16, latency, code, nearest, final_period, 100.0 * final_error, cycles, trim_err);
     if (!period_checked)
       $display("case %0d: period check not applicable, since beyond the trim's reach no code comes within 2.5%% of 2.00 ns (the nearest, %0d, gives %0.4f ns, %0.2f%%)",
                cases, nearest, nearest_period, 100.0 * nearest_error);
@@ -534,16 +601,107 @@ module trim_tb;
     return 100.0 * ((1.0 - 1.0 / ratio16) / (32.0 / units) ** alpha - 1.0);
   endfunction
 
+  // ring mismatch that puts Ts/(Ts - Tf) on the given ratio at any ratio
+  // code, past 31 too, with no fraction error
+  function automatic real mismatch_at(input int ratio_code, input real ratio_value, input real alpha);
+    real units = 33.5 + ratio_code / 32.0;
+    return 100.0 * ((1.0 - 1.0 / ratio_value) / (32.0 / units) ** alpha - 1.0);
+  endfunction
+
+  // LOST BEAT AND FAULT CASES
+  function automatic int lost_count();
+    int total = 0;
+    for (int i = 1; i <= 4; i++) if (lost_trials[i]) total++;
+    return total;
+  endfunction
+
+  // A search inside the reach with one beat missed in each listed trial,
+  // 100 ps at code 16. It must end as a clean search would, with trim_err low.
+  task automatic run_lost_case(input bit first, input bit second, input bit third, input bit fourth,
+                               input real slow_high, input real fast_high);
+    int failures_before = failures;
+    lost_trials = '{first, second, third, fourth};
+    lost_beats = 0;
+    slow_duty = slow_high;
+    fast_duty = fast_high;
+    run_step_case(2.000, 1.93, 0.85, mismatch_for(slow_period(2.000, nearest_code(2.000)) / 0.100, 0.85), -0.12, 1'b0);
+    if (lost_beats != lost_count()) begin
+      failures++;
+      $display("MISS case %0d: %0d beats lost, expected %0d", cases, lost_beats, lost_count());
+    end
+    $display("case %0d: beats lost in trials %b%b%b%b, %0d trials, ratio code %0d, trim_err %b, %s",
+             cases, first, second, third, fourth, trial_codes.size(), ratio, trim_err,
+             failures == failures_before ? "right code, trim_err low" : "missed");
+    lost_trials = '{1'b0, 1'b0, 1'b0, 1'b0};
+    slow_duty = 0.5;
+    fast_duty = 0.5;
+  endtask
+
+  // A part that the searches cannot trim, with 100 ps at code 16 where the
+  // rings run. It must end within the time of both step searches with
+  // trim_err set and nothing moving after done.
+  task automatic run_fault_case(input string name, input bit slow_on, input bit fast_on,
+                                input bit stuck_high, input bit stuck_low, input bit first,
+                                input bit second, input bit third, input bit fourth);
+    int cycles;
+    bit moved;
+    string misses = "";
+
+    cases++;
+    fault_cases++;
+    ring_ts16 = 2.000;
+    ring_latency = 1.93;
+    ring_enable = slow_on;
+    fast_enable = fast_on;
+    fast_alpha = 0.85;
+    fast_mismatch = mismatch_for(slow_period(2.000, nearest_code(2.000)) / 0.100, 0.85);
+    fast_latency = 1.81;
+    fs_stuck_high = stuck_high;
+    fs_stuck_low = stuck_low;
+    lost_trials = '{first, second, third, fourth};
+    lost_beats = 0;
+    reset_and_release(5.0 + (cases * 7) % 11);
+    wait_done(cycles);
+    watch_after_done(moved);
+
+    if (done !== 1'b1 || cycles > RERUN_DONE_CYCLES) begin
+      failures++;
+      misses = {misses, $sformatf(" done %b after %0d cycles, at most %0d;", done, cycles, RERUN_DONE_CYCLES)};
+    end
+    if (trim_err !== 1'b1) begin
+      failures++;
+      misses = {misses, $sformatf(" trim_err %b, expected 1;", trim_err)};
+    end
+    if (moved) begin
+      failures++;
+      misses = {misses, " trim, ratio, trim_err, done, cal or cal_f moved after done;"};
+    end
+    if (lost_beats != lost_count()) begin
+      failures++;
+      misses = {misses, $sformatf(" %0d beats lost, expected %0d;", lost_beats, lost_count())};
+    end
+
+    $display("case %0d: %s, trim %0d, ratio %0d, counts %s, done after %0d cycles, trim_err %b",
+             cases, name, trim, ratio, reading_list(), cycles, trim_err);
+    if (misses != "") $display("MISS case %0d (%s):%s", cases, name, misses);
+
+    fs_stuck_high = 1'b0;
+    fs_stuck_low = 1'b0;
+    lost_trials = '{1'b0, 1'b0, 1'b0, 1'b0};
+    fast_enable = 1'b0;
+  endtask
+
   // RESET TEST
   function automatic bit at_reset_values();
-    return cal === 1'b0 && cal_f === 1'b0 && done === 1'b0 && trim === 5'b10000 && ratio === 5'b10000;
+    return cal === 1'b0 && cal_f === 1'b0 && done === 1'b0 && trim === 5'b10000 && ratio === 5'b10000 &&
+        trim_err === 1'b0;
   endfunction
 
   task automatic check_reset_values(input string where);
     if (!at_reset_values()) begin
       failures++;
-      $display("MISS reset test, %s: cal %b, cal_f %b, done %b, trim %b, ratio %b, expected 0, 0, 0, 10000, 10000",
-               where, cal, cal_f, done, trim, ratio);
+      $display("MISS reset test, %s: cal %b, cal_f %b, done %b, trim %b, ratio %b, trim_err %b, expected 0, 0, 0, 10000, 10000, 0",
+               where, cal, cal_f, done, trim, ratio, trim_err);
     end
   endtask
 
@@ -560,8 +718,8 @@ module trim_tb;
       #1;
       if (monitor_on && !at_reset_values()) begin
         if (wrong == 0)
-          $display("MISS reset test, during reset with the rings idle: cal %b, cal_f %b, done %b, trim %b, ratio %b at %0.3f ns, expected 0, 0, 0, 10000, 10000",
-                   cal, cal_f, done, trim, ratio, $realtime);
+          $display("MISS reset test, during reset with the rings idle: cal %b, cal_f %b, done %b, trim %b, ratio %b, trim_err %b at %0.3f ns, expected 0, 0, 0, 10000, 10000, 0",
+                   cal, cal_f, done, trim, ratio, trim_err, $realtime);
         wrong++;
       end
     end
@@ -571,20 +729,20 @@ module trim_tb;
     end
 
     // released with both rings idle, so every count is 0 and every period
-    // bit is kept, and both step trials time out
+    // bit is kept, and all four step trials time out
     #5 rst_n = 1'b1;
     wait_done(cycles);
     watch_after_done(moved);
-    if (done !== 1'b1 || cycles > DONE_CYCLES || trim !== 5'b11111 || ratio !== 5'b11111) begin
+    if (done !== 1'b1 || cycles > RERUN_DONE_CYCLES || trim !== 5'b11111 || ratio !== 5'b11111 || trim_err !== 1'b1) begin
       failures++;
-      $display("MISS reset test, rings idle after reset: done %b after %0d cycles, trim %b, ratio %b, expected 11111 and 11111 within %0d cycles",
-               done, cycles, trim, ratio, DONE_CYCLES);
+      $display("MISS reset test, rings idle after reset: done %b after %0d cycles, trim %b, ratio %b, trim_err %b, expected 11111, 11111 and 1 within %0d cycles",
+               done, cycles, trim, ratio, trim_err, RERUN_DONE_CYCLES);
     end
     if (moved) begin
       failures++;
       $display("MISS reset test, rings idle after reset: trim, ratio, done, cal or cal_f moved after done");
     end
-    $display("reset test: done after %0d cycles with both rings idle (at most %0d)", cycles, DONE_CYCLES);
+    $display("reset test: done after %0d cycles with both rings idle (at most %0d)", cycles, RERUN_DONE_CYCLES);
 
     // asserted while the ring runs in the third trial
     ring_ts16 = 2.0;
@@ -703,8 +861,33 @@ module trim_tb;
     slow_duty = 0.5;
     fast_duty = 0.5;
 
+    // RECOVERY
+    // One beat missed in the first, the second, or the second and the
+    // rerun's trial at code 16, where the lower count at code 16 is right.
+    // The last at the drawn core's ff_hot duty cycle.
+    run_lost_case(1'b1, 1'b0, 1'b0, 1'b0, 0.5, 0.5);
+    run_lost_case(1'b0, 1'b1, 1'b0, 1'b0, 0.5, 0.5);
+    run_lost_case(1'b0, 1'b1, 1'b1, 1'b0, 0.5, 0.5);
+    run_lost_case(1'b1, 1'b0, 1'b0, 1'b0, 0.80, 0.83);
+
+    // TRIM ERROR
+    // A miss in the rerun after a miss in the first trial cannot be
+    // recovered and must be flagged.
+    run_fault_case("beats lost in the first and the rerun's trial at code 16", 1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0);
+    run_fault_case("beats lost in the first and the rerun's confirming trial", 1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1);
+    run_fault_case("beats lost in both confirming trials", 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1);
+    run_fault_case("dead slow ring", 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0);
+    run_fault_case("dead fast ring", 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0);
+    run_fault_case("fs stuck high", 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0);
+    run_fault_case("fs stuck low", 1'b1, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0);
+
+    // beyond the reach: a slow ring that needs trim code 33 and a step that
+    // needs ratio code 34, where run_case expects code 31 and trim_err set
+    run_step_case(2.000 / ((22.0 + 16.0) / (22.0 + 33.0)) ** 0.85, 1.93, 0.85, mismatch_for(20.0, 0.85), -0.12, 1'b0);
+    run_step_case(2.000, 1.93, 0.85, mismatch_at(34, 20.0, 0.85), -0.12, 1'b0);
+
     repeat (2) @(posedge clk_ref);
-    $display("%0d period searches and %0d step searches checked", period_cases, step_cases);
+    $display("%0d period searches, %0d step searches and %0d faulty parts checked", period_cases, step_cases, fault_cases);
     $display("%0d cases lie so far beyond the trim's reach that the period check does not apply", unchecked_periods);
     $display("%0d cases ended on a code other than the nearest, as near 2.00 ns to within one count", other_code);
     $display("%0d step searches ended on a neighbour of the rule code inside the ratio window", other_ratio_code);

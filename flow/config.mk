@@ -9,11 +9,20 @@ export SYNTH_HDL_FRONTEND = slang
 # rise and steady inputs into one half adder, too slow at the ring rate.
 export ADDER_MAP_FILE =
 
+# The ring-clocked registers are built from latch pairs by the latch map,
+# which the platform sets after this file, hence the override.
+override export LATCH_MAP_FILE = $(DESIGN_DIR)/ring_latches.v
+
 # CORNERS
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Timed by trim_flow.sh after the route, not repaired by the flow. ss at
+# -40 C is the coldest end of the temperature range, where the ring clocks'
+# short low time meets the kit's longest minimum pulse.
+export COLD_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 40

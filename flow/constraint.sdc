@@ -5,12 +5,32 @@ create_clock -name clk_ref -period 20.0 [get_ports clk_ref]
 
 # fs is timed at the fastest trial period, the first trial (code 16) at the
 # fast corner, which measured 1.457 ns at the least over mismatch.
-create_clock -name fs -period 1.40 [get_ports fs]
-
 # ff runs only in the step search, after the period trim, where Tf is at
 # least about 1.75 ns over corners and mismatch. It is timed at the fs
 # clock's period all the same.
-create_clock -name ff -period 1.40 [get_ports ff]
+#
+# Both ring outputs are high for most of a period. ring_waveform holds each
+# ring's period and high time in ns, measured at vdd/2 on the drawn core
+# with both rings running at the corner's trimmed codes (cycles 3 to 18).
+# Setup and hold are timed at 1.40 ns with the measured share of the
+# period high, and trim_sta.tcl checks pulse widths on the measured
+# waveform itself. Each Liberty corner takes the analog corner that bounds
+# it: ss_cold for ss 100 C 1.60 V and ss -40 C 1.60 V, whose process and
+# supply it shares, and ff_hot, whose low times are the shortest of the
+# three corners, for ff -40 C 1.95 V. The flow itself repairs with the slow
+# corner's waveform.
+set ring_waveform [dict create \
+  slow {fs {1.989 1.375} ff {1.890 1.382}} \
+  cold {fs {1.989 1.375} ff {1.890 1.382}} \
+  fast {fs {1.995 1.593} ff {1.896 1.569}}]
+set ring_corner slow
+if {[info exists ::env(TRIM_CORNER)]} {
+  set ring_corner $::env(TRIM_CORNER)
+}
+foreach ring {fs ff} {
+  lassign [dict get $ring_waveform $ring_corner $ring] period high
+  create_clock -name $ring -period 1.40 -waveform [list 0 [expr {1.40 * $high / $period}]] [get_ports $ring]
+}
 
 # RIPPLE COUNTER CLOCKS
 # Every ripple stage output is its own clock of twice the period of the
@@ -22,13 +42,14 @@ create_clock -name ff -period 1.40 [get_ports ff]
 # fourth ff cycle, but each is timed as the fastest clock it could be. The
 # stage clocks are created only once the tree is built, because OpenROAD
 # crashed in the path report after clock tree synthesis when they existed
-# before.
+# before. A register clocked on a rising edge is a latch pair, whose slave
+# keeps the register's name and is clocked at GATE.
 set ring_clocks [list fs]
 set beat_clocks [list ff]
 set tally_clocks [list]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   create_generated_clock -name tick -master_clock ff \
-    -source [get_pins {first$_DFF_PP0_/CLK}] -divide_by 2 \
+    -source [get_pins {first$_DFF_PP0_/GATE}] -divide_by 2 \
     [get_pins {first$_DFF_PP0_/Q}]
   lappend tally_clocks tick
 
@@ -40,7 +61,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   } {
     set first "$counter\[0\]\$_DFF_PP0_"
     create_generated_clock -name ${counter}0 -master_clock $master \
-      -source [get_pins $first/CLK] -divide_by 2 \
+      -source [get_pins $first/GATE] -divide_by 2 \
       [get_pins $first/Q]
     lappend $group ${counter}0
 

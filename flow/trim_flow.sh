@@ -42,13 +42,14 @@ logged=$(sed -n 's/.*Number of violations = \([0-9]*\).*/\1/p' "$work/logs/sky13
 [ -n "$logged" ] || fail "the detailed route log gives no violation count"
 [ "$violations" -eq "$logged" ] || fail "the violation report ($violations) and the route log ($logged) disagree"
 
-# SLACK AT ONE CORNER AT A TIME
-# The slow corner takes the maximum RC rules and the fast corner the minimum.
+# SLACK AND PULSE WIDTH AT ONE CORNER AT A TIME
+# Both ss corners take the maximum RC rules and the fast corner the minimum.
+# constraint.sdc gives the ring clocks each corner's waveform.
 corner() {
   name=$1
   liberty=$(orfs print-$(echo "$name" | tr a-z A-Z)_LIB_FILES | sed -n 's/^[A-Z_]*LIB_FILES: //p')
   [ -f "$liberty" ] || fail "no Liberty file for the $name corner"
-  TRIM_LIBERTY="$liberty" TRIM_RCX="$rules/rules.openrcx.sky130A.$2.calibre" \
+  TRIM_CORNER="$name" TRIM_LIBERTY="$liberty" TRIM_RCX="$rules/rules.openrcx.sky130A.$2.calibre" \
     TRIM_ODB="$results/5_route.odb" TRIM_SDC="$root/flow/constraint.sdc" \
     TRIM_REPORT_DIR="$work/sta/$name" \
     openroad -exit -no_init -threads "$NUM_CORES" "$root/flow/trim_sta.tcl" > "sta_$name.log" 2>&1 ||
@@ -69,11 +70,24 @@ corner() {
       printf "%.4f\n", worst
     }' "$summary" > "sta/$name/worst.txt" ||
     fail "the $name corner has no timed path or no finite slack, see $summary"
+  awk '
+    { value[$1] = $2 }
+    END {
+      if (value["pulse_reported"] !~ /^[0-9]+$/ || value["pulse_reported"] < 1) exit 1
+      if (value["pulse_violations"] !~ /^[0-9]+$/) exit 1
+      print value["pulse_violations"]
+    }' "$summary" > "sta/$name/pulses.txt" ||
+    fail "the $name corner reported no pulse-width check, see $work/sta/$name/pulse_all.rpt"
 }
 
 corner slow max
+corner cold max
 corner fast min
 
 echo "slack_slow_ns = $(cat sta/slow/worst.txt)"
+echo "slack_cold_ns = $(cat sta/cold/worst.txt)"
 echo "slack_fast_ns = $(cat sta/fast/worst.txt)"
+echo "pulse_violations_slow = $(cat sta/slow/pulses.txt)"
+echo "pulse_violations_cold = $(cat sta/cold/pulses.txt)"
+echo "pulse_violations_fast = $(cat sta/fast/pulses.txt)"
 echo "route_violations = $violations"

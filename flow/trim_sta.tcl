@@ -24,6 +24,20 @@ report_checks -path_delay min -group_path_count 5 -fields {slew cap fanout} \
   -format full_clock_expanded > $report/hold.rpt
 report_clock_properties > $report/clocks.rpt
 
+# PULSE WIDTH AND MINIMUM PERIOD
+# The ring clocks are redefined with the corner's measured period and high
+# time, which the generated counter clocks follow. The worst check of each
+# kind goes to one report and every violator to another. The summary
+# counts the violators, and the first report must name a checked pin, so
+# an empty or unread report cannot pass.
+foreach ring {fs ff} {
+  lassign [dict get $::ring_waveform $::ring_corner $ring] period high
+  create_clock -name $ring -period $period -waveform [list 0 $high] [get_ports $ring]
+}
+report_clock_properties > $report/pulse_clocks.rpt
+report_check_types -min_pulse_width -min_period -verbose > $report/pulse_all.rpt
+report_check_types -min_pulse_width -min_period -violators -no_line_splits > $report/pulse_violators.rpt
+
 # SUMMARY
 set setup_ends [find_timing_paths -path_delay max -group_path_count 1000 -endpoint_path_count 1]
 set hold_ends [find_timing_paths -path_delay min -group_path_count 1000 -endpoint_path_count 1]
@@ -32,6 +46,20 @@ puts $summary "setup_paths [llength $setup_ends]"
 puts $summary "hold_paths [llength $hold_ends]"
 puts $summary "setup_slack [sta::worst_slack -max]"
 puts $summary "hold_slack [sta::worst_slack -min]"
+
+set checked 0
+set violations 0
+foreach {file pattern counter} [list pulse_all.rpt {^Pin: } checked pulse_violators.rpt {\(VIOLATED\)} violations] {
+  set channel [open $report/$file]
+  foreach line [split [read $channel] "\n"] {
+    if {[regexp $pattern $line]} {
+      incr $counter
+    }
+  }
+  close $channel
+}
+puts $summary "pulse_reported $checked"
+puts $summary "pulse_violations $violations"
 close $summary
 
 # AREA

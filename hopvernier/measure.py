@@ -366,6 +366,11 @@ def convert_figures(data, vdd, intervals_ns=INTERVALS_NS):
         raise MeasureError("trim is not done when the conversions begin")
     figures["trim_code"] = code_from_bits(read_bits(data, TRIM_BITS, time[0], vdd))
     figures["ratio_code"] = code_from_bits(read_bits(data, RATIO_BITS, time[0], vdd))
+    # trim_err is static once done is high, so it must read the same at both ends
+    trim_err = {code_from_bits(read_bits(data, ["trim_err"], at, vdd)) for at in (time[0], time[-1])}
+    if len(trim_err) != 1:
+        raise MeasureError("trim_err changes after the trim is done")
+    figures["trim_err"] = trim_err.pop()
 
     conversions = find_conversions(data, vdd)
     measured = [(conversion["stop"] - conversion["start"]) * 1e9 for conversion in conversions]
@@ -423,6 +428,7 @@ def convert_report(folder):
     names = [name[len("code_"):] for name in figures if name.startswith("code_")]
     try:
         lines = [f"trim code {figures['trim_code']:.0f}, ratio code {figures['ratio_code']:.0f}, "
+                 f"trim_err {figures['trim_err']:.0f}, "
                  f"trimmed step {figures['trimmed_step_ps']:.1f} ps"]
         for name in names:
             lines.append(f"Tin {figures[f'tin_{name}_ns']:.3f} ns: "

@@ -14,7 +14,8 @@ module hopvernier_trim #(
     output logic       cal_f,
     output logic       done,
     output logic [4:0] trim,
-    output logic [4:0] ratio
+    output logic [4:0] ratio,
+    output logic       trim_err
 );
 
   // TRIAL TIMING, in clk_ref cycles from the start of a trial
@@ -23,6 +24,13 @@ module hopvernier_trim #(
   localparam int READ = 2;
   localparam int LAST = SETTLE + WINDOW + READ - 1;
   localparam int STEP_READ = 3;
+
+  // CONFIRMING WINDOW
+  // A confirming count from N_BEAT - 2 to N_BEAT + 4 is at most one code
+  // from its estimate. Outside it the estimate was further off, most often
+  // from a beat that the sampler missed, so the search runs again.
+  localparam int CONFIRM_LOW = N_BEAT - 2;
+  localparam int CONFIRM_HIGH = N_BEAT + 4;
 
   // STEP ESTIMATE
   // The count is 8 Ts/(Ts - Tf), so the step, not the count, moves in
@@ -49,6 +57,11 @@ module hopvernier_trim #(
   logic       fast_on;
   logic       beat_clear;
   logic       confirming;
+  logic       rerun;
+  logic [8:0] first_reading;
+  logic [8:0] basis;
+  logic       off_window;
+  logic       timed_out;
   logic       stepping;
   logic [5:0] beat_timer;
   logic [1:0] finished_sync;
@@ -146,9 +159,12 @@ module hopvernier_trim #(
 
   // STEP SEARCH SEQUENCER
   // One trial at code 16 gives the estimate and one at the estimate confirms
-  // it. Each trial settles for SETTLE cycles, runs both rings until the
-  // ninth beat or for STEP_TIMEOUT cycles, and is read STEP_READ cycles
-  // after the rings stop, once finished has passed its synchroniser.
+  // it. A confirming count outside its window runs both trials once more.
+  // Each trial settles for SETTLE cycles, runs both rings until the ninth
+  // beat or for STEP_TIMEOUT cycles, and is read STEP_READ cycles after the
+  // rings stop, once finished has passed its synchroniser. trim_err is set
+  // by a timeout, by a second confirming count outside the window, and by
+  // either search ending on code 0 or 31, beyond the codes a part needs.
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) begin
       beat_timer <= '0;
@@ -157,8 +173,13 @@ module hopvernier_trim #(
       beat_clear <= 1'b1;
       ratio      <= 5'b10000;
       done       <= 1'b0;
+      rerun      <= 1'b0;
+      trim_err   <= 1'b0;
+      first_reading <= '0;
     end else if (run && trimmed) begin
       beat_timer <= beat_timer + 1'b1;
+
+      if (trim == 5'd0 || trim == 5'd31) trim_err <= 1'b1;
 
       if (!stepping) begin
         if (beat_timer == SETTLE - 2) beat_clear <= 1'b0;
@@ -172,12 +193,19 @@ module hopvernier_trim #(
         beat_timer <= '0;
         stepping   <= 1'b0;
         beat_clear <= 1'b1;
-        if (confirming) begin
-          ratio <= decision;
-          done  <= 1'b1;
-        end else begin
+        if (timed_out) trim_err <= 1'b1;
+        if (!confirming) begin
           ratio      <= estimate;
           confirming <= 1'b1;
+          if (!rerun) first_reading <= reading;
+        end else if (off_window && !rerun) begin
+          ratio      <= 5'b10000;
+          confirming <= 1'b0;
+          rerun      <= 1'b1;
+        end else begin
+          ratio <= decision;
+          done  <= 1'b1;
+          if (off_window || decision == 5'd0 || decision == 5'd31) trim_err <= 1'b1;
         end
       end
     end
@@ -190,11 +218,18 @@ module hopvernier_trim #(
   // A trial that timed out had a dead fast ring or a step too small for 8
   // beats to fit, so like a wrapped count it reads as the largest count and
   // moves the ratio code up.
-  assign reading = (cycles_overflow || !finished_sync[1]) ? 9'h1ff : {1'b0, cycles - 8'(tail)};
+  assign timed_out = !finished_sync[1];
+  assign reading = (cycles_overflow || timed_out) ? 9'h1ff : {1'b0, cycles - 8'(tail)};
+  assign off_window = reading < CONFIRM_LOW || reading > CONFIRM_HIGH;
+
+  // A missed beat only ever lengthens a count, so the rerun at code 16
+  // estimates from the lower of its own count and the first one. A miss in
+  // either trial at code 16 then leaves the estimate right.
+  assign basis = (rerun && first_reading < reading) ? first_reading : reading;
 
   for (genvar code = 1; code < 32; code++) begin : g_keep
     localparam int THRESHOLD = keep_threshold(code);
-    assign keeps[code] = reading >= THRESHOLD;
+    assign keeps[code] = basis >= THRESHOLD;
   end
 
   always_comb begin

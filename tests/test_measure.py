@@ -66,7 +66,8 @@ def bit_levels(code, names):
 
 
 def conversion_run(codes, intervals_ns=measure.INTERVALS_NS, current_ma=0.5,
-                   eoc_hold=True, ts_ns=2.0, tf_ns=1.9, ratio_code=0b01011, bad_bit=None):
+                   eoc_hold=True, ts_ns=2.0, tf_ns=1.9, ratio_code=0b01011, bad_bit=None,
+                   trim_err=0):
     """A run with one conversion a slot; each slot's counter shows its code."""
     slot = 100e-9
     time = np.arange(0.0, slot * len(intervals_ns), 2e-12)
@@ -93,7 +94,7 @@ def conversion_run(codes, intervals_ns=measure.INTERVALS_NS, current_ma=0.5,
                 bits[name] += step(time, t_eoc, t_end)
     vectors = {"time": time, "v(start)": start, "v(stop)": stop, "v(eoc)": eoc,
                "v(fs)": fs, "v(ff)": ff, "v(done)": np.full_like(time, VDD),
-               "i(vmeas)": -current}
+               "v(trim_err)": np.full_like(time, VDD * trim_err), "i(vmeas)": -current}
     for name, level in (bit_levels(0b10010, measure.TRIM_BITS)
                         | bit_levels(ratio_code, measure.RATIO_BITS)).items():
         vectors[name] = np.full_like(time, level)
@@ -482,7 +483,24 @@ def test_convert_prints_the_trimmed_step_and_ratio_code(tmp_path):
     assert figures["ratio_code"] == 1
 
 
-@pytest.mark.parametrize("absent", ["v(ff)", "v(ratio4)", "v(ratio0)"])
+def test_convert_reads_trim_err(tmp_path):
+    write_raw(tmp_path / "convert.raw", conversion_run([2, 7, 13, 18], trim_err=1))
+    figures = measure.convert_figures(measure.read_raw(tmp_path / "convert.raw"), VDD)
+    assert figures["trim_err"] == 1
+    write_raw(tmp_path / "convert.raw", conversion_run([2, 7, 13, 18]))
+    figures = measure.convert_figures(measure.read_raw(tmp_path / "convert.raw"), VDD)
+    assert figures["trim_err"] == 0
+
+
+def test_convert_trim_err_that_moves_fails(tmp_path):
+    run = conversion_run([2, 7, 13, 18])
+    run["v(trim_err)"][len(run["time"]) // 2:] = VDD
+    write_raw(tmp_path / "convert.raw", run)
+    with pytest.raises(MeasureError, match="trim_err changes"):
+        measure.convert_figures(measure.read_raw(tmp_path / "convert.raw"), VDD)
+
+
+@pytest.mark.parametrize("absent", ["v(ff)", "v(ratio4)", "v(ratio0)", "v(trim_err)"])
 def test_convert_without_the_release_2_vectors_fails(tmp_path, absent):
     run = conversion_run([2, 7, 12, 18])
     del run[absent]
@@ -502,6 +520,7 @@ def test_undecided_ratio_bit_fails(tmp_path):
 
 POST_LOG = """trim_code = 13
 ratio_code = 16
+trim_err = 0
 code_t600 = 7
 tin_t600_ns = 0.59998
 code_t1370 = 13
@@ -526,7 +545,7 @@ def convert_out(tmp_path, text=POST_LOG, point="tt_slots_2.0_tin1_6e-10_tin2_1.3
 def test_convert_report_known_answer(tmp_path, capsys):
     folder = convert_out(tmp_path)
     lines = measure.convert_report(folder)
-    assert lines == ["trim code 13, ratio code 16, trimmed step 97.3 ps",
+    assert lines == ["trim code 13, ratio code 16, trim_err 0, trimmed step 97.3 ps",
                      "Tin 0.600 ns: code 7, error +1.00 LSB",
                      "Tin 1.370 ns: code 13, error -0.70 LSB"]
     assert measure.main(["convert-report", str(folder)]) == 0
@@ -543,7 +562,7 @@ def test_convert_report_reads_what_the_post_prints(tmp_path, capsys, monkeypatch
     assert measure.main(["convert", str(run_dir), "--vdd", "1.8"]) == 0
     (run_dir / "post.log").write_text(capsys.readouterr().out)
     lines = measure.convert_report(tmp_path / "out")
-    assert re.fullmatch(r"trim code 18, ratio code 11, trimmed step (99\.9|100\.[01]) ps",
+    assert re.fullmatch(r"trim code 18, ratio code 11, trim_err 0, trimmed step (99\.9|100\.[01]) ps",
                         lines[0])
     assert [line[:8] for line in lines[1:]] == ["Tin 0.60", "Tin 0.60", "Tin 1.37"]
     assert [line.split(": ")[1].split(",")[0] for line in lines[1:]] == ["code 6", "code 7",
