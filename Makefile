@@ -4,7 +4,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/hopvernier.toml
 
-.PHONY: all help setup rtl layout layout-report convert convert-mismatch trim-start-held headroom block-currents step-record model-record area-estimate transfer-curve code10-mismatch plots test signoff clean
+.PHONY: all help setup rtl layout layout-report convert convert-mismatch trim-start-held headroom block-currents step-record model-record area-estimate transfer-curve code10-mismatch tolerance-record plots test signoff clean
 
 all: rtl
 
@@ -19,14 +19,14 @@ help:
 	@echo 'make test                pytest tests, as CI runs them'
 	@echo 'make signoff             signoff run $(CONFIG)'
 	@echo 'Records in doc/: convert-mismatch trim-start-held headroom block-currents step-record model-record'
-	@echo '                 area-estimate transfer-curve code10-mismatch layout-report plots'
+	@echo '                 area-estimate transfer-curve code10-mismatch tolerance-record layout-report plots'
 
 # SET-UP CHECKS
 # Made when the makefile is read, so that a missing kit stops the run before
 # the Python environment or the layout is built.
 KIT_GOALS := layout build/layout/hopvernier_core.gds layout-report convert convert-mismatch \
 	trim-start-held headroom block-currents step-record model-record area-estimate \
-	transfer-curve code10-mismatch signoff
+	transfer-curve code10-mismatch tolerance-record signoff
 FLOW_GOALS := signoff
 
 ifneq ($(filter $(KIT_GOALS),$(MAKECMDGOALS)),)
@@ -226,6 +226,20 @@ code10-mismatch: setup rtl layout
 	    echo "| $$name | $${value:-none, see the log} |"; \
 	  done; \
 	  echo; echo '```'; cat build/records/code10_mismatch.log; echo '```'; } > doc/code10-mismatch.md
+
+# The codes are the ones convert reached. They differ by corner, so each
+# corner is its own command.
+TOLERANCE_SETTINGS := 1,2,3,4,5,6,7,8,9,10,11,12,13,14,15,16,17,18
+
+tolerance-record: setup layout
+	@echo 'tolerance-record: both rings at 18 simulator settings, tt and ss_cold, three runs at a time, about 15 minutes on an idle 8-core machine'
+	mkdir -p build/records
+	-signoff sim benches/records.toml tolerance --corner tt --at setting=$(TOLERANCE_SETTINGS) \
+		--at trim=12 --at ratio=16 -j 3 --out build/records/tolerance_tt > build/records/tolerance_tt.log 2>&1
+	-signoff sim benches/records.toml tolerance --corner ss_cold --at setting=$(TOLERANCE_SETTINGS) \
+		--at trim=25 --at ratio=16 -j 3 --out build/records/tolerance_ss_cold > build/records/tolerance_ss_cold.log 2>&1
+	$(VPY) -m hopvernier.tolerance record build/records/tolerance_tt build/records/tolerance_ss_cold \
+		--codes tt=12/16,ss_cold=25/16 --markdown doc/tolerance.md
 
 # Datasheet plots from the committed records
 plots: setup
