@@ -4,7 +4,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/hopvernier.toml
 
-.PHONY: all help setup rtl layout layout-report convert convert-mismatch trim-start-held headroom block-currents step-record model-record area-estimate transfer-curve code10-mismatch tolerance-record plots test signoff clean
+.PHONY: all help setup rtl layout layout-report convert convert-mismatch trim-start-held headroom block-currents step-record model-record area-estimate transfer-curve code10-mismatch tolerance-record search-record plots test signoff clean
 
 all: rtl
 
@@ -19,14 +19,14 @@ help:
 	@echo 'make test                pytest tests, as CI runs them'
 	@echo 'make signoff             signoff run $(CONFIG)'
 	@echo 'Records in doc/: convert-mismatch trim-start-held headroom block-currents step-record model-record'
-	@echo '                 area-estimate transfer-curve code10-mismatch tolerance-record layout-report plots'
+	@echo '                 area-estimate transfer-curve code10-mismatch tolerance-record search-record layout-report plots'
 
 # SET-UP CHECKS
 # Made when the makefile is read, so that a missing kit stops the run before
 # the Python environment or the layout is built.
 KIT_GOALS := layout build/layout/hopvernier_core.gds layout-report convert convert-mismatch \
 	trim-start-held headroom block-currents step-record model-record area-estimate \
-	transfer-curve code10-mismatch tolerance-record signoff
+	transfer-curve code10-mismatch tolerance-record search-record signoff
 FLOW_GOALS := signoff
 
 ifneq ($(filter $(KIT_GOALS),$(MAKECMDGOALS)),)
@@ -240,6 +240,31 @@ tolerance-record: setup layout
 		--at trim=25 --at ratio=16 -j 3 --out build/records/tolerance_ss_cold > build/records/tolerance_ss_cold.log 2>&1
 	$(VPY) -m hopvernier.tolerance record build/records/tolerance_tt build/records/tolerance_ss_cold \
 		--codes tt=12/16,ss_cold=25/16 --markdown doc/tolerance.md
+
+# The step bench's predictions against the logic's own counts: the period
+# count against the slow ring over the whole 320 ns window, and the 8-beat
+# count against the beats read from 440 ns of both rings by the sampler rule.
+SEARCH_OUT := build/records/search
+SEARCH_FIGURES := trim_code trim_count window_count ratio_code beat_count logic_beat_count \
+	search_err period_ns step_ps drift_ps
+
+search-record: setup rtl layout
+	@echo 'search-record: the step bench with pulling = 1 and record = 1 at tt, ss_cold and ff_hot side by side, about 10 minutes on an idle 8-core machine'
+	mkdir -p build/records
+	-signoff sim benches/records.toml step --corner tt,ss_cold,ff_hot --samples 0 \
+		--at pulling=1 --at record=1 -j 3 --out $(SEARCH_OUT) > build/records/search.log 2>&1
+	{ echo '# Search predictions against full counts'; echo; \
+	  echo 'Written by `make search-record`: the step bench at tt, ss_cold and ff_hot with pulling = 1 and record = 1. trim_count is the period search'"'"'s prediction at the final trim code and window_count the rising fs edges of the slow ring alone over the whole 320 ns window at the 10 ps bound. beat_count is the step search'"'"'s prediction at the final ratio code and logic_beat_count the ff rises from the first beat to the ninth, read by the sampler rule from 440 ns of both rings at the 10 ps bound. A dash is a figure that the run did not print.'; \
+	  echo; printf '| Corner |'; for figure in $(SEARCH_FIGURES); do printf ' %s |' $$figure; done; echo; \
+	  printf '|---|'; for figure in $(SEARCH_FIGURES); do printf -- '---|'; done; echo; \
+	  for corner in tt ss_cold ff_hot; do \
+	    log=$$(ls -d $(SEARCH_OUT)/spec/step/$${corner}_* 2>/dev/null | head -n 1)/run.log; \
+	    printf '| %s |' $$corner; \
+	    for figure in $(SEARCH_FIGURES); do \
+	      value=$$(sed -n "s/^$$figure = //p" "$$log" 2>/dev/null | tail -n 1); printf ' %s |' "$${value:--}"; \
+	    done; echo; \
+	  done; \
+	  echo; echo '```'; cat build/records/search.log; echo '```'; } > doc/search-record.md
 
 # Datasheet plots from the committed records
 plots: setup

@@ -14,14 +14,13 @@ hopvernier whole circuit: supply ramp, start-up trim, four conversions
 xdut vdd 0 start stop clr cal cal_f done trim4 trim3 trim2 trim1 trim0
 + ratio4 ratio3 ratio2 ratio1 ratio0 fs ff code4 code3 code2 code1 code0 eoc err hopvernier
 
-* The KLU solver, reltol at its default and trtol at 1. With trtol at its
-* default of 7 the two rings' simulated periods err by different amounts
-* (the fast ring 0.35% short, the slow ring 0.04% long, on the drawn core
-* at tt), which moves the step by 7 ps and the step search by four codes.
-* In the same step-bench runs trtol 1 held both within 0.02% of a 10 ps
-* bound, and a 1 ns bound lets the idle time between trials pass in few
-* steps.
-.option klu trtol=1
+* The KLU solver with trtol 1, reltol 3e-4 and a 1 ns bound, the cheapest
+* setting of the tolerance record (make tolerance-record) that held both
+* rings' periods within 0.02% of reltol 1e-5 at tt and ss_cold. At reltol
+* 1e-3 they erred by 0.028 to 0.032%. With trtol at its default of 7 the two
+* rings err by different amounts (doc/failures/convert-ring-tolerance.md),
+* which moves the step search by codes.
+.option klu trtol=1 reltol=3e-4
 
 .control
 save v(start) v(stop) v(eoc) v(fs) v(ff) v(done) v(trim_err) i(vmeas)

@@ -29,7 +29,7 @@ cw_fsd fsd 0 5f
 cw_ffd ffd 0 5f
 .probe i(x_reference,1) i(x_core,1) i(x_detector,1)
 
-.option klu trtol=1
+.option klu trtol=1 reltol=3e-4
 .csparam vsupply={vdd}
 
 .control

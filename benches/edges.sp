@@ -95,7 +95,7 @@ rclear clr_source clr 50
 * SUPPLIES, TRIM SOURCES AND DEVICE UNDER TEST
 .include benches/whole_circuit_search.inc
 
-.option klu reltol=1e-4
+.option klu reltol=3e-4 trtol=1
 
 .control
 save v(start) v(stop) v(clr) v(eoc) v(err) v(fs) v(ff) v(cal) v(done) i(vmeas)
@@ -107,10 +107,8 @@ let launch_time = 1e-9
 
 * CONVERSIONS
 * One transient at the chosen code with done high and cal low, then the hold
-* case as a second transient. The conversions run at reltol 1e-4 with a 1 ns
-* bound: while the rings run the truncation error keeps the step near 20 ps
-* (about 2,600 points in 50 ns of one ring in the step bench at tt) as the
-* former 20 ps bound did, and the idle slots pass in few steps. The
+* case as a second transient. The conversions run at the search's trtol 1,
+* reltol 3e-4 and a 1 ns bound, so the idle slots pass in few steps. The
 * hold case is 20 us long and runs with a 10 ns bound. Its figures are the
 * drift of the held code and of eoc, which need no fine step.
 if failures = 0
@@ -121,7 +119,7 @@ if failures = 0
   alter @vcal[pulse] = [ 0 0 1n 100p 100p 1u 2u ]
   alter @vcalf[pulse] = [ 0 0 1n 100p 100p 1u 2u ]
   alter vdone dc = $&vsupply
-  option reltol=1e-4
+  option reltol=3e-4 trtol=1
   tran 20p $&run_time 0 1n
   set filetype=binary
   write edges.raw

@@ -126,7 +126,7 @@ rclear clr_source clr 50
 * SUPPLIES, TRIM SOURCES AND DEVICE UNDER TEST
 .include benches/whole_circuit_search.inc
 
-.option klu reltol=1e-4
+.option klu reltol=3e-4 trtol=1
 
 .control
 save v(start) v(stop) v(clr) v(eoc) v(err) v(fs) v(ff) v(cal) v(done) i(vmeas)
@@ -137,8 +137,9 @@ let launch_time = 1e-9
 .include benches/trim_search.inc
 
 * CONVERSIONS
-* One transient at the chosen code with done high and cal low, at reltol
-* 1e-4 with a 1 ns bound, so the idle slots pass in few steps.
+* One transient at the chosen code with done high and cal low, at the
+* search's trtol 1, reltol 3e-4 and a 1 ns bound, so the idle slots pass in
+* few steps.
 if failures = 0
   echo "trim_code = $&code"
   echo "ratio_code = $&ratio"
@@ -147,7 +148,7 @@ if failures = 0
   alter @vcal[pulse] = [ 0 0 1n 100p 100p 1u 2u ]
   alter @vcalf[pulse] = [ 0 0 1n 100p 100p 1u 2u ]
   alter vdone dc = $&vsupply
-  option reltol=1e-4
+  option reltol=3e-4 trtol=1
   tran 20p $&run_time 0 1n
   set filetype=binary
   write sweep.raw

@@ -168,7 +168,7 @@ rclear clr_source clr 50
 * SUPPLIES, TRIM SOURCES AND DEVICE UNDER TEST
 .include benches/whole_circuit_search.inc
 
-.option klu reltol=1e-4
+.option klu reltol=3e-4 trtol=1
 
 .control
 save v(start) v(stop) v(clr) v(eoc) v(err) v(fs) v(ff) v(cal) v(done) i(vmeas)
@@ -188,8 +188,8 @@ if failures = 0
   alter @vcal[pulse] = [ 0 0 1n 100p 100p 1u 2u ]
   alter @vcalf[pulse] = [ 0 0 1n 100p 100p 1u 2u ]
   alter vdone dc = $&vsupply
-  option reltol=1e-4
-  tran 20p $&run_time 0 20p
+  option reltol=3e-4 trtol=1
+  tran 20p $&run_time 0 1n
   set filetype=binary
   write transfer.raw
 else

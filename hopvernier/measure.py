@@ -1018,7 +1018,7 @@ def transfer_markdown(runs):
         "rule, as in the sweep deck. Every part repeats it.")
     add("- START and STOP are 1 ns pulses from 50 ohm sources with 100 ps edges, and clr is "
         "high between conversions.")
-    add("- The transient runs at reltol 1e-4 with a 20 ps step bound, as in the sweep deck.")
+    add("- The transient runs at trtol 1, reltol 3e-4 and a 1 ns step bound, as in the sweep deck.")
     add("- The code and err are read 1 ns before clr rises, and eoc counts as seen if it rose "
         "after the first of START and STOP.")
     add(f"- The intervals are split over {TRANSFER_PARTS} runs a corner. Part p converts every "
