@@ -9,10 +9,6 @@ export SYNTH_HDL_FRONTEND = slang
 # rise and steady inputs into one half adder, too slow at the ring rate.
 export ADDER_MAP_FILE =
 
-# The ring-clocked registers are built from latch pairs by the latch map,
-# which the platform sets after this file, hence the override.
-override export LATCH_MAP_FILE = $(DESIGN_DIR)/ring_latches.v
-
 # CORNERS
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast

@@ -42,14 +42,13 @@ foreach ring {fs ff} {
 # fourth ff cycle, but each is timed as the fastest clock it could be. The
 # stage clocks are created only once the tree is built, because OpenROAD
 # crashed in the path report after clock tree synthesis when they existed
-# before. A register clocked on a rising edge is a latch pair, whose slave
-# keeps the register's name and is clocked at GATE.
+# before.
 set ring_clocks [list fs]
 set beat_clocks [list ff]
 set tally_clocks [list]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   create_generated_clock -name tick -master_clock ff \
-    -source [get_pins {first$_DFF_PP0_/GATE}] -divide_by 2 \
+    -source [get_pins {first$_DFF_PP0_/CLK}] -divide_by 2 \
     [get_pins {first$_DFF_PP0_/Q}]
   lappend tally_clocks tick
 
@@ -61,7 +60,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   } {
     set first "$counter\[0\]\$_DFF_PP0_"
     create_generated_clock -name ${counter}0 -master_clock $master \
-      -source [get_pins $first/GATE] -divide_by 2 \
+      -source [get_pins $first/CLK] -divide_by 2 \
       [get_pins $first/Q]
     lappend $group ${counter}0
 

@@ -20,13 +20,14 @@ The kit's figures may be pessimistic, since a kit flip-flop simulated as a toggl
 
 ## Fix
 
-Open. The options we looked at:
+Open after three recorded attempts (Ring-clock pulse width in the trim logic, Attempts 1 to 3). The flow files are unchanged by them.
 
-- Falling-edge flip-flops (or a clock inverter) would put the short phase on the side where the kit needs about 0.34 ns. But finished then rises just after a fall of ff, and the ring stop lands close to the next rise of ff. The forced fall at the stop becomes an active edge that may be a runt, seen by both the cycle and the tail counter. With rising edges the stop lands inside the long high phase and its fall is not an active edge.
-- Master and slave latches with reset (dlrtn and dlrtp) keep the rising edge and need about 0.31 ns low. The flow has no map for reset latches, and the constraints name the flip-flops of the ripple counters.
-- A core output stage with a duty cycle near 50% removes the short phase at its source.
+- A scratch flow with dfrtp and dfrbp on the do-not-use list mapped every register to dfrtn behind a clock inverter and stopped at clock tree synthesis, because the constraints name the CLK pins. Behind the inverter the dfrtn sees the short phase as a high on CLK_N, where it needs 0.532 ns at ss -40 C, so it would not have helped.
+- Latch pairs (dlrtn master, dlrtp slave) mapped in the flow clear every pulse check, with 0.39 ns needed against 0.49 ns at ss -40 C. But the master is open only for the low phase, so the pair passes a change 1.47 ns after the rising edge at ss -40 C, and the ring-rate paths miss by 0.56 ns at ss 100 C and 0.72 ns at ss -40 C.
+- dfbbp mapped in the flow meets ss 100 C and ff -40 C, and leaves 21 violations of 0.02 ns at ss -40 C (0.50 ns needed, 0.48 ns at the pin), with slacks of 0.2925, 0.0850 and 0.1861 ns. Smaller clock tree clusters did not change the tree.
+- Falling-edge flip-flops on ff would need about 0.34 ns. But finished then rises just after a fall of ff, and the ring stop lands close to the next rise of ff. The forced fall at the stop becomes an active edge that may be a runt, seen by both the cycle and the tail counter. With rising edges the stop lands inside the long high phase and its fall is not an active edge.
 
-A scratch flow with dfrtp and dfrbp on the flow's do-not-use list mapped every register to dfrtn behind a clock inverter and stopped at clock tree synthesis, because the constraints name the CLK pins. It was not taken further.
+What is left is dfbbp with a clock tree that brings the transition at the ring-clocked pins from about 0.07 to 0.05 ns, which would close by about 0.02 ns at best, or a core output stage with a duty cycle near 50%, which removes the short phase at its source.
 
 ## Run
 
