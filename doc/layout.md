@@ -2,7 +2,7 @@
 
 Written by `make layout-report` (layout/report.py) from the layout that layout/hopvernier_core.tcl draws and from the capacitance-only netlist that `signoff extract signoff/hopvernier_core.toml` writes.
 
-The top cell hopvernier_core measures 273.37 by 136.81 um, 37400 um2 as a bounding box.
+The top cell hopvernier_core measures 277.09 by 136.81 um, 37909 um2 as a bounding box.
 
 ![Drawn core](layout.png)
 
@@ -16,21 +16,21 @@ Each figure is the total capacitance that extraction puts on the net, to ground 
 
 | Node | Slow ring (fF) | Fast ring (fF) | Fast - slow (%) |
 |---|---|---|---|
-| n1 | 14.863 | 14.863 | +0.00 |
-| n2 | 15.417 | 15.417 | +0.00 |
-| n3 | 15.317 | 15.317 | +0.00 |
-| n4 | 15.280 | 15.280 | +0.00 |
-| n5 | 15.435 | 15.435 | +0.00 |
-| x1 | 5.813 | 5.813 | +0.00 |
+| n1 | 14.949 | 14.949 | +0.00 |
+| n2 | 15.543 | 15.543 | +0.00 |
+| n3 | 15.422 | 15.422 | +0.00 |
+| n4 | 15.365 | 15.365 | +0.00 |
+| n5 | 16.273 | 16.273 | +0.00 |
+| x1 | 5.814 | 5.814 | +0.00 |
 | k1 | 6.181 | 6.181 | +0.00 |
-| o1 | 7.314 | 7.314 | +0.00 |
+| o1 | 7.984 | 7.985 | +0.00 |
 | o2 | 4.392 | 4.392 | +0.00 |
-| l1 | 6.658 | 6.658 | +0.00 |
+| l1 | 6.715 | 6.715 | +0.00 |
 | l2 | 3.706 | 3.706 | +0.00 |
-| tail | 374.034 | 373.426 | -0.16 |
+| tail | 373.980 | 373.372 | -0.16 |
 | out (fs, ff) | 3.623 | 3.623 | +0.00 |
 | late (fsd, ffd) | 3.437 | 3.437 | +0.00 |
-| en | 25.471 | 25.470 | +0.00 |
+| en | 25.733 | 25.732 | +0.00 |
 | latched input | 7.242 | 7.244 | +0.03 |
 
 The fast tail carries one whole unit more than the slow tail and the fraction group's six drain connections. The slow tail's array tracks are drawn wider to make up that metal.

@@ -20,7 +20,7 @@ The kit's figures may be pessimistic, since a kit flip-flop simulated as a toggl
 
 ## Fix
 
-Open after three recorded attempts (Ring-clock pulse width in the trim logic, Attempts 1 to 3). The flow files are unchanged by them.
+Partly closed after three recorded attempts (Ring-clock pulse width in the trim logic, Attempts 1 to 3). The ring-clocked registers are now mapped to dfbbp, which meets ss 100 C and ff -40 C and leaves 21 violations of 0.02 ns at ss -40 C.
 
 - A scratch flow with dfrtp and dfrbp on the do-not-use list mapped every register to dfrtn behind a clock inverter and stopped at clock tree synthesis, because the constraints name the CLK pins. Behind the inverter the dfrtn sees the short phase as a high on CLK_N, where it needs 0.532 ns at ss -40 C, so it would not have helped.
 - Latch pairs (dlrtn master, dlrtp slave) mapped in the flow clear every pulse check, with 0.39 ns needed against 0.49 ns at ss -40 C. But the master is open only for the low phase, so the pair passes a change 1.47 ns after the rising edge at ss -40 C, and the ring-rate paths miss by 0.56 ns at ss 100 C and 0.72 ns at ss -40 C.
