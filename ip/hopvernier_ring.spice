@@ -30,18 +30,23 @@ xk2 tail tail k1 vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.5
 * OUTPUT BUFFERS
 * n5 swings from the tail to vdd, so the first stage is a pull-up against a
 * sink biased from the array gate line. Its rising edge follows n5 falling.
+* The sink alone leaves o1 about 0.1 V above vss when n5 falls again at
+* ss_cold, but a stopped ring holds o1 at vss, so the first fs edge after a
+* launch came 40 to 70 ps late and the first period read short. xbd empties
+* o1 while n5 is high, so every edge starts from vss.
 xbp o1 n5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ must beat the sink at the smallest tail swing
 xbn o1 vg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with xbm about six unit currents, pulls the drawn o1 down within the high phase at ss_cold
 xbm o1 vg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbd o1 n5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small gate on n5, and weak against xbp where the tail is high
 xip2 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin2 o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xip3 out o2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin3 out o2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* The same buffer on n2, whose falling edge comes two stages (a fifth of the
-* period) after that of n5. It was drawn for the detector's deliberate ff
-* delay, but sampling on it wraps every Tin above about 1.75 ns, so the
-* detector only loads it with a dummy. It stays until the next layout
+* The same buffer without xbd on n2, whose falling edge comes two stages (a
+* fifth of the period) after that of n5. It was drawn for the detector's
+* deliberate ff delay, but sampling on it wraps every Tin above about 1.75 ns,
+* so the detector only loads it with a dummy. It stays until the next layout
 * revision, because it loads n2 and the trim, the offset and the drawn core
 * are all set with it in place.
 xlp l1 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xbp

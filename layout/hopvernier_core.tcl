@@ -770,12 +770,16 @@ proc row_finish {x0 x1 {spans {}}} {
 # buffers and three end in free slots.
 set ring_w 13                  ;# ring switch width, sets the node charge
 
+# The output buffer's N0 pulls o1 to vss while n5 is high, so o1 starts
+# every rising edge from vss, the first one after a launch included.
 set block(buffer) {
+    {{}                     {N0 0.42 0.5 N vss A}}
     {{P1 4 0.15 N vdd A}    {N1 4 1 vg vss A}}
     {{}                     {N4 2 1 vg vss A}}
     {{P2 1 0.15 A vdd B}    {N2 0.5 0.15 A vss B}}
     {{P3 2 0.15 B vdd Y}    {N3 1 0.15 B vss Y}}
 }
+set block(late) [lrange $block(buffer) 1 end]   ;# the late tap has no N0
 
 proc draw_ring {} {
     global builder ring_w
@@ -784,9 +788,9 @@ proc draw_ring {} {
     set feed 0.6
     set pitch 2.8
     set slot 1.36                 ;# free column beside each stage
-    set outbuf [block_cols buffer {} {P1 xbp N1 xbn N4 xbm P2 xip2 N2 xin2 P3 xip3 N3 xin3
+    set outbuf [block_cols buffer {} {N0 xbd P1 xbp N1 xbn N4 xbm P2 xip2 N2 xin2 P3 xip3 N3 xin3
                                       N n5 A o1 B o2 Y out}]
-    set latebuf [block_cols buffer {} {P1 xlp N1 xln N4 xlm P2 xlp2 N2 xln2 P3 xlp3 N3 xln3
+    set latebuf [block_cols late {} {P1 xlp N1 xln N4 xlm P2 xlp2 N2 xln2 P3 xlp3 N3 xln3
                                        N n2 A l1 B l2 Y late}]
     lassign [pack_columns $outbuf] xs right left
     set inner [expr {$feed + 0.6 + $left + [lindex $xs end] + $right}]
