@@ -43,15 +43,16 @@ xin2 o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 xip3 out o2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin3 out o2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* The same buffer without xbd on n2, whose falling edge comes two stages (a
-* fifth of the period) after that of n5. It was drawn for the detector's
-* deliberate ff delay, but sampling on it wraps every Tin above about 1.75 ns,
-* so the detector only loads it with a dummy. It stays until the next layout
-* revision, because it loads n2 and the trim, the offset and the drawn core
-* are all set with it in place.
-xlp l1 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xbp
-xln l1 vg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xbn
-xlm l1 vg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* LATE TAP
+* A tap on n2 was drawn for a deliberate ff delay in the detector, but
+* sampling on it wraps every Tin above about 1.75 ns, so the detector only
+* loads it with a dummy. Its pull-up stays as n2's load, equal to the load
+* of n5. Its sinks drew about 100 uA at tt with both rings running, so they
+* are drawn with every terminal on l1 and carry no current, which keeps the
+* layout's columns. l1 then stays high once n2 has fallen, and late is static.
+xlp l1 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xbp, n2's load only
+xln l1 l1 l1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ former sink, no current
+xlm l1 l1 l1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ former sink, no current
 xlp2 l2 l1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xln2 l2 l1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlp3 late l2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

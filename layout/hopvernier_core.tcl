@@ -779,7 +779,15 @@ set block(buffer) {
     {{P2 1 0.15 A vdd B}    {N2 0.5 0.15 A vss B}}
     {{P3 2 0.15 B vdd Y}    {N3 1 0.15 B vss Y}}
 }
-set block(late) [lrange $block(buffer) 1 end]   ;# the late tap has no N0
+# The late tap keeps its pull-up as n2's load. Its former sinks stay drawn,
+# so the columns keep their spacing, but with every terminal on l1 they carry
+# no current, and l1 stays high once n2 has fallen.
+set block(late) {
+    {{P1 4 0.15 N vdd A}    {N1 4 1 A A A}}
+    {{}                     {N4 2 1 A A A}}
+    {{P2 1 0.15 A vdd B}    {N2 0.5 0.15 A vss B}}
+    {{P3 2 0.15 B vdd Y}    {N3 1 0.15 B vss Y}}
+}
 
 proc draw_ring {} {
     global builder ring_w

@@ -2,7 +2,7 @@
 
 Written by `make layout-report` (layout/report.py) from the layout that layout/hopvernier_core.tcl draws and from the capacitance-only netlist that `signoff extract signoff/hopvernier_core.toml` writes.
 
-The top cell hopvernier_core measures 277.09 by 136.81 um, 37909 um2 as a bounding box.
+The top cell hopvernier_core measures 278.07 by 136.81 um, 38043 um2 as a bounding box.
 
 ![Drawn core](layout.png)
 
@@ -16,21 +16,21 @@ Each figure is the total capacitance that extraction puts on the net, to ground 
 
 | Node | Slow ring (fF) | Fast ring (fF) | Fast - slow (%) |
 |---|---|---|---|
-| n1 | 14.949 | 14.949 | +0.00 |
-| n2 | 15.543 | 15.543 | +0.00 |
-| n3 | 15.422 | 15.422 | +0.00 |
-| n4 | 15.365 | 15.365 | +0.00 |
-| n5 | 16.273 | 16.273 | +0.00 |
+| n1 | 14.958 | 14.958 | +0.00 |
+| n2 | 14.951 | 14.951 | +0.00 |
+| n3 | 15.416 | 15.416 | +0.00 |
+| n4 | 15.380 | 15.380 | +0.00 |
+| n5 | 16.286 | 16.286 | +0.00 |
 | x1 | 5.814 | 5.814 | +0.00 |
 | k1 | 6.181 | 6.181 | +0.00 |
-| o1 | 7.984 | 7.985 | +0.00 |
+| o1 | 7.985 | 7.986 | +0.00 |
 | o2 | 4.392 | 4.392 | +0.00 |
-| l1 | 6.715 | 6.715 | +0.00 |
-| l2 | 3.706 | 3.706 | +0.00 |
-| tail | 373.980 | 373.372 | -0.16 |
+| l1 | 7.351 | 7.351 | +0.00 |
+| l2 | 3.724 | 3.724 | +0.00 |
+| tail | 373.724 | 373.107 | -0.17 |
 | out (fs, ff) | 3.623 | 3.623 | +0.00 |
-| late (fsd, ffd) | 3.437 | 3.437 | +0.00 |
-| en | 25.733 | 25.732 | +0.00 |
+| late (fsd, ffd) | 3.459 | 3.459 | +0.00 |
+| en | 25.869 | 25.868 | +0.00 |
 | latched input | 7.242 | 7.244 | +0.03 |
 
 The fast tail carries one whole unit more than the slow tail and the fraction group's six drain connections. The slow tail's array tracks are drawn wider to make up that metal.
@@ -41,5 +41,5 @@ Each figure is the extracted capacitance between the two nets alone. The release
 
 | Coupling | Release 1, slow (fF) | Release 1, fast (fF) | Slow (fF) | Fast (fF) |
 |---|---|---|---|---|
-| iref to tail | 105.36 | 105.07 | 7.74 | 7.74 |
+| iref to tail | 105.36 | 105.07 | 7.51 | 7.52 |
 | vc to tail | 29.06 | 30.48 | 15.46 | 17.02 |
