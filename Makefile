@@ -117,7 +117,7 @@ endif
 endif
 
 convert: setup rtl layout
-	@echo 'convert: the whole circuit at tt with Tin = $(TIN_SHOWN) ns, 30 to 40 minutes (38 in the CI rehearsal, with other jobs running)'
+	@echo 'convert: the whole circuit at tt with Tin = $(TIN_SHOWN) ns, about 40 minutes on a partly loaded machine, up to 80 in the CI rehearsal'
 	@signoff sim $(CONFIG) convert --corner tt $(CONVERT_AT) --out $(CONVERT_OUT) > $(CONVERT_LOG) 2>&1; \
 	status=$$?; \
 	$(VPY) -m hopvernier.measure convert-report $(CONVERT_OUT) \
@@ -161,7 +161,7 @@ headroom: setup
 	} > doc/headroom.md
 
 block-currents: setup rtl layout
-	@echo 'block-currents: the currents bench, whole circuit at tt, 30 to 40 minutes'
+	@echo 'block-currents: the currents bench, whole circuit at tt, 40 to 60 minutes'
 	mkdir -p build/records
 	-signoff sim benches/records.toml currents --corner tt --samples 0 --out build/records/currents \
 		> build/records/currents.log 2>&1

@@ -19,13 +19,13 @@ let margin = 3
 let short_from = 2
 let short_to = 10
 let short_run = 35e-9
-let period_from = 15
-let period_to = 40
-let period_run = 120e-9
-let period_long = 240e-9
-let step_from = 12
-let step_to = 34
-let step_run = 75e-9
+let period_from = 12
+let period_to = 30
+let period_run = 70e-9
+let period_long = 140e-9
+let step_from = 1
+let step_to = 20
+let step_run = 50e-9
 let cycles = 19
 let failures = 0
 
@@ -172,9 +172,10 @@ alter vtrim0 dc = $&v0
 
 * STEP SEARCH
 * Both rings launch together, as in the logic's trials. The 8-beat count is
-* 8 Ts/(Ts - Tf) rounded, from both rings' periods over cycles step_from to
-* step_to, the cycles over which the logic counts once the launch has
-* settled. The trial at ratio 16 gives the code from the design slope of 2.4
+* 8 Ts/(Ts - Tf) rounded, from both rings' periods between rises step_from
+* and step_to. Cycles 1 to 19 predict the logic's count over cycles 5 to
+* 165, because the two rings' periods now settle alike after the launch and
+* the count is their ratio. The trial at ratio 16 gives the code from the design slope of 2.4
 * counts a code, and the trial at that code keeps it or moves it by one. A
 * confirming count outside nbeat - 2 to nbeat + 4 would make the logic rerun
 * both trials, which in a simulation gives the same counts again, so the

@@ -493,6 +493,130 @@ carries. G4 and G5 belong to the coarse counter and are not built yet.
        the worst phase with a 90 ps step (trim testbench).
      - convert's run time.
 
+Review of release 2 as built, and of its close-out plan
+--------------------------------------------------------
+
+Release 2 was read as built with probes on the extracted core ("Review of
+release 2 as built", S1 to S7), and the work order for those rows was read
+by a second reviewer ("Review of the close-out plan for release 2", V1 to
+V5), both in the design review of the plan. Note that these S rows are not
+the S1 to S3 of the first reading of the plan above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The step bench's searches picked other codes than the logic (ratio
+       14 against 16 at ss_cold, trim 13 against 12 at tt), because they
+       predicted from each ring alone over cycles 1 to 8 and ran the period
+       trials at trtol 7 and reltol 1e-3, which put the period 0.25 to
+       0.39% long.
+     - high
+     - The step search launches both rings together and counts from rises
+       12 to 34. A period trial whose short count lies within 2 of N_KEEP
+       is run again and counted from rises 15 to 40, over which the ring
+       has settled. Every trial runs at trtol 1 and reltol 3e-4. The step
+       rows take the step with both rings running, cycles 1 to 19, at the
+       final codes.
+     - ``make search-record`` (predictions against a whole 320 ns window
+       and an 8-beat run read by the sampler rule); the codes of convert
+       and the step bench in the README.
+   * - S2
+     - The step drifted after launch: +1.01 ps at ss_cold from cycles 1 to
+       19 to cycles 20 to 180. Almost all of it was the first period of each
+       ring, 49 ps short in fs and 68 ps in ff, because the output buffer's
+       o1 started its first rising edge from vss instead of the 94 to
+       128 mV it keeps while running.
+     - high
+     - xbd (0.42/0.5 um, gate on n5) empties o1 while n5 is high, in the
+       schematic and the drawn buffer (``doc/failures/core-launch-drift.md``).
+       The late tap's sinks, which drove only a dummy, carry no current
+       now, which pays for xbd's supply current at tt.
+     - ``launch_drift`` at every corner and ``launch_drift_cold_fast``.
+   * - S3
+     - ring_pulling held the release open on a shift that the step search
+       removes: both rings move together while both run.
+     - medium
+     - The row and its figure are kept with out_of_reach after three
+       recorded attempts; the step bench prints the fast ring's pulling,
+       the step's and the gap's residual from a line beside it
+       (``doc/attempts/ring-pulling.md``).
+     - ``ring_pulling``, ``launch_drift``.
+   * - S4
+     - The step search could not recover from a lost beat, and nothing
+       flagged a failed search.
+     - medium
+     - A confirming count outside 157 to 163 reruns both trials once, with
+       the estimate from the lower of the two counts at code 16. trim_err
+       is set by a timeout, a second confirming count outside 157 to 163,
+       or either search ending on code 0 or 31.
+     - ``trim_tb`` (222 cases: lost beats in each trial, dead rings, stuck
+       fs, trim code 33, ratio code 34), ``trim_error_flag`` on convert,
+       ``step_search_flag``.
+   * - S5
+     - The flow timed no pulse width, while fs and ff are high for 69 to
+       83% of a period.
+     - low
+     - fs and ff are constrained with their measured waveform per corner,
+       ss -40 C 1.60 V is timed too, and the ring-clocked registers are
+       mapped to dfbbp. ss 100 C and ff -40 C are met. At ss -40 C 21
+       registers miss by 0.02 ns after three recorded attempts
+       (``doc/attempts/trim-pulse-width.md``).
+     - ``trim_pulse_slow``, ``trim_pulse_cold`` (pending),
+       ``trim_pulse_fast``, ``trim_slack_cold``.
+   * - S6
+     - The transfer curve and block currents came from release 1.
+     - medium
+     - ``make block-currents`` was rerun on the final design. The transfer
+       curve was not rerun in this session (see the datasheet).
+     - ``doc/block-currents.md``.
+   * - S7
+     - CI had no headroom: 46 min wall and about 320 min of simulation,
+       convert near its time-out.
+     - high
+     - One tolerance record (``make tolerance-record``) chose trtol 1,
+       reltol 3e-4 and a 1 ns bound for every deck that runs the rings, the
+       cheapest setting that held both periods within 0.02% of reltol 1e-5.
+       convert is allowed 90 minutes. The budget is still missed; the
+       README gives the figures and what stops them.
+     - the run times in the README.
+   * - V1
+     - A lost beat in the first trial sends the estimate to 24, and one
+       move cannot get back.
+     - high
+     - The rerun of both trials at ratio 16, as under S4.
+     - ``trim_tb``: a lost beat in the first, the confirming and the
+       rerun's trial, each ending on the right code with trim_err low.
+   * - V2
+     - The CI budget could not close as written.
+     - medium
+     - The drift comes from the ring-pulling run, lengthened to 440 ns.
+       convert has 90 minutes.
+     - the run times in the README.
+   * - V3
+     - A window of N_BEAT - 3 to N_BEAT + 5 lets a count two codes off pass.
+     - medium
+     - The rerun and trim_err window is 157 to 163.
+     - ``trim_tb`` step cases against an ideal nearest code.
+   * - V4
+     - A drift limit of 0.5 ps on top of the search's 102.7 ps exceeds the
+       97 to 103 ps rows.
+     - medium
+     - The drift limit is 0.3 ps at the 10 ps bound and reltol 1e-4. The
+       fix kept conversion power at tt within 1.5 mW.
+     - ``launch_drift``, ``conversion_power``.
+   * - V5
+     - trim_err stayed low on a ring that the period trim cannot reach.
+     - medium
+     - trim_err is set when either search ends on code 0 or 31.
+     - ``trim_tb``: trim code 33 and ratio code 34 set trim_err.
+
 Results
 -------
 

@@ -22,6 +22,7 @@ Both rings take their current from one trimmed reference through one array of ma
 | clk_ref | in | 50 MHz clock of the start-up trim |
 | rst_n | in | active low; its release starts a trim |
 | done | out | both searches finished; START and STOP are ignored until it rises |
+| trim_err | out | static, cleared by rst_n: a search ended on code 0 or 31, a step trial timed out, or the step search's rerun still read a count outside 157 to 163; the step may be off, see the trim procedure |
 | code[4:0] | out | the interval in steps of Ts - Tf, valid at the rising edge of eoc and held until clr |
 | eoc | out | end of conversion |
 | err | out | STOP rose before START; the code is not valid |
@@ -41,8 +42,10 @@ Both rings take their current from one trimmed reference through one array of ma
 1. Apply the supply. The reference starts by itself and settles within 2 us of the end of a 10 us ramp.
 2. Release rst_n once the supply has been stable for 2 us, with clk_ref running.
 3. Period search. hopvernier_trim searches the five trim bits, MSB first from 10000, with ratio at 16. For each bit it waits 32 clk_ref cycles for the array's gate line, runs the slow ring alone for 16 cycles (320 ns) while a ripple counter counts its edges, and reads the count two cycles after the ring stops. The bit is kept while the count is at most 161 (N_KEEP) and no overflow occurred, which centres the period on 2.00 ns. This takes 252 clk_ref cycles, two of them in the reset synchroniser.
-4. Step search. With the trim fixed, each trial waits 32 cycles and then runs both rings. fs is sampled on every rising ff edge through two flip-flops, a rise of the sample after three equal samples is a beat (on the drawn core fs is high for up to 80% of a period at ff_hot, which leaves about four low samples a beat), and the ff edges from the first beat to the ninth are counted (8 beats, 8 Ts/(Ts - Tf), 160 for a 100 ps step). Both rings stop at the ninth beat, and the count is read three cycles later. The first trial runs at ratio 16; a table of 31 count thresholds, the count predicted along 1/count with the design slope of 2.4 counts a code, gives the largest ratio code that keeps a count of at least 159 (N_BEAT). The second trial runs at that code and keeps it, moves it down by one if its count is below 159, or up by one if it is 162 or more. A trial with no ninth beat within 25 cycles reads as the largest count. Each trial takes at most 60 cycles.
-5. done rises after both searches, at most 372 clk_ref cycles (7.44 us) after rst_n is released. The trim and ratio codes then stay fixed until the next reset.
+4. Step search. With the trim fixed, each trial waits 32 cycles and then runs both rings. fs is sampled on every rising ff edge through two flip-flops, a rise of the sample after three equal samples is a beat (on the drawn core fs is high for up to 80% of a period at ff_hot, which leaves about four low samples a beat), and the ff edges from the first beat to the ninth are counted (8 beats, 8 Ts/(Ts - Tf), 160 for a 100 ps step). Both rings stop at the ninth beat, and the count is read three cycles later. The first trial runs at ratio 16; a table of 31 count thresholds, the count predicted along 1/count with the design slope of 2.4 counts a code, gives the largest ratio code that keeps a count of at least 159 (N_BEAT). The second trial runs at that code and keeps it, moves it down by one if its count is below 159, or up by one if it is 162 or more. A confirming count outside 157 to 163 means the estimate was more than one code off, most often because the sampler missed a beat. The logic then runs both trials once more from ratio 16, and takes its estimate from the lower of the two counts at code 16, since a missed beat only lengthens a count. A trial with no ninth beat within 25 cycles reads as the largest count and sets trim_err. Each trial takes at most 60 cycles.
+5. done rises after both searches, at most 372 clk_ref cycles (7.44 us) after rst_n is released, or 492 cycles (9.84 us) with the rerun. The trim and ratio codes then stay fixed until the next reset.
+
+trim_err is set when either search ends on code 0 or 31 (beyond the reach of 2 to 29 that every simulated part needed), when a step trial times out, or when the rerun's confirming count is still outside 157 to 163. In the trim testbench a dead or stuck ring and a part outside the trim's reach set it. The codes are then the logic's best guess and the step may be off by more than the 97 to 103 ps the searches hold. A user who sees trim_err should pulse rst_n to trim again, with clk_ref and the supply within their ranges, and treat the part as failed if it is set again.
 
 The trim is taken once, at the operating temperature. Drift of the period and the step after the trim is not bounded. START and STOP have no effect during the searches: the launch gates are enabled by done, and the launch latches and the detector are held clear while done is low, so an edge during the trim is never kept and no ring edge of the step search is counted.
 
@@ -52,7 +55,7 @@ The trim is taken once, at the operating temperature. Drift of the period and th
 |---|---|---|
 | START and STOP pulse width | 1 ns or more (the width the benches apply; shorter pulses were not simulated) | whole circuit, extracted core |
 | clr low to START | 2.5 ns or more, the time the launch latches need to arm at ss_cold | extracted core (step bench) |
-| eoc after STOP | not recorded as a figure; every one of the 303 conversions of the transfer-curve record saw eoc within its slot, which leaves 22 ns + 20 Tin from clr release to clr rising | whole circuit, extracted core (`make transfer-curve`) |
+| eoc after STOP | not recorded as a figure; every one of the 303 conversions of the transfer-curve record (release 1) saw eoc within its slot, and the code_at_eoc rows of release 2 hold at every corner, which leaves 22 ns + 20 Tin from clr release to clr rising | whole circuit, extracted core (`make transfer-curve`) |
 | code valid | at the rising edge of eoc, held in static storage until clr rises | whole circuit (code_at_eoc rows, every corner) |
 | Range | codes 0 to 20 for Tin of 0 to 2.00 ns, no missing code and no wrap below 2.00 ns at any corner; Tin beyond about Ts plus the detector's offset wraps to 0 | whole circuit (`make transfer-curve`, top_t1920 and top_t1950 rows) |
 
@@ -62,28 +65,31 @@ eoc also clears the launch latches, which stops both rings, so a held code draws
 
 ### Release 2, after both searches
 
-From the rehearsal of `.ci/run` on a clean clone of commit 21f1e95 (rc 0, hopvernier SIGNOFF OPEN with ring_pulling pending, hopvernier_core SIGNOFF PASS). The step bench's step is Ts - Tf over cycles 1 to 19 of each ring launched alone at the codes its search picked. convert runs the real searches in the trim logic and reads the step from the ring edges of its four conversions; the README compares the two searches' codes.
+From the rehearsal of `.ci/run` on a clean clone of commit 1788130 (rc 0, hopvernier SIGNOFF OPEN with ring_pulling and trim_pulse_cold pending, hopvernier_core SIGNOFF PASS). The step bench's step is Ts - Tf over cycles 1 to 19 with both rings running at the codes its searches picked, which were convert's codes at every corner. convert runs the real searches in the trim logic and reads the step from the ring edges of its four conversions.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | ff, 1.98 V, -40 C | Source |
 |---|---|---|---|---|---|---|
-| Trim code, ratio code | | 13, 15 | 25, 14 | 4, 15 | 7, 11 | extracted core, step bench |
-| Step after both searches | 97 to 103 ps | 98.4 ps | 99.7 ps | 99.1 ps | 100.2 ps | extracted core, step bench |
-| Ts/(Ts - Tf) | 20 | 20.10 | 19.99 | 20.12 | 20.03 | extracted core, step bench |
-| Step over mismatch samples | 93 to 107 ps each | 30 samples: 98.4 to 101.4 ps, sigma 0.68 ps, trim codes 11 to 14, ratio codes 11 to 20 | 10 samples: 98.9 to 101.1 ps, trim codes 23 to 28, ratio codes 11 to 21 | 10 samples: 98.4 to 102.0 ps, trim codes 3 to 5, ratio codes 12 to 19 | 10 samples: 99.9 to 103.5 ps, trim codes 6 to 9, ratio codes 8 to 16 | extracted core, step bench |
-| Ring pulling, cycles 1 to 19 | within 2 ps | -2.07 ps | -4.12 ps | -0.43 ps | not run | extracted core, missed |
-| Step with both rings running | | 97.9 ps | 98.2 ps | 99.3 ps | | extracted core, step bench with pulling = 1 |
-| Trim code, ratio code, real searches | | 12, 16 | 25, 16 | 4, 15 | | whole circuit, convert |
-| Step read from the conversions | 97 to 103 ps | 102.3 ps | 100.9 ps | 99.6 ps | | whole circuit, convert |
-| Conversion error at 0.25, 0.75, 1.25, 1.85 ns | within 2 LSB | -0.50 LSB | -0.50 LSB | -0.50 LSB | | whole circuit, convert |
-| Trimmed slow period | 1.95 to 2.05 ns | 2.025 ns | 1.990 ns | 1.996 ns | | whole circuit, convert |
-| Conversion power | at most 1.5 mW | 1.467 mW | 1.385 mW | 1.723 mW | | whole circuit, convert (limit at tt) |
-| Start of code 10 | 0.94 to 0.99 ns | 0.96 ns | 0.95 ns | 0.97 ns | | whole circuit, sweep |
-| Error at 0.25 ns after a disturbed trim | within 2 LSB | -0.50 LSB | -0.50 LSB | -0.50 LSB | | whole circuit, edges |
-| Model step against the transistors' step | within 5% | -2.84% | +1.07% | -4.11% | | model |
-| INL over 0 to 1.9 ns | at most 0.5 LSB | 0.014 LSB | 0.015 LSB | 0.017 LSB | | model |
-| Accumulated jitter at 19 cycles (stretch) | at most 0.2 LSB | 0.013 LSB | 0.011 LSB | 0.014 LSB | | model, .noise estimate |
+| Trim code, ratio code | | 13, 16 | 25, 16 | 4, 16 | 7, 12 | extracted core, step bench |
+| Step after both searches | 97 to 103 ps | 99.3 ps | 99.8 ps | 101.1 ps | 99.9 ps | extracted core, step bench |
+| Step over mismatch samples | 93 to 107 ps each | 30 samples, sigma 0.79 ps | 10 samples | 10 samples, up to 102.2 ps | 10 samples, 98.0 to 102.1 ps | extracted core, step bench |
+| Trim and ratio codes over the 10-sample sets | 2 to 29 | | trim up to 28, ratio up to 23 | trim from 4, ratio from 11 | ratio 8 to 18 | extracted core, step bench |
+| Launch drift of the step, cycles 1 to 19 against 20 to 180 | within 0.3 ps | -0.20 ps | -0.12 ps | -0.21 ps | -0.26 ps | extracted core, step bench with pulling = 1 |
+| Ring pulling, cycles 1 to 19 | within 2 ps | -1.77 ps | -4.20 ps | +0.29 ps | -1.41 ps | extracted core, missed at ss_cold |
+| Step with both rings running, 10 ps bound | | 99.6 ps | 100.5 ps | 101.2 ps | 100.3 ps | extracted core, step bench with pulling = 1 |
+| Trim code, ratio code, real searches | | 13, 16 | 25, 16 | 4, 16 | | whole circuit, convert |
+| trim_err | 0 | 0 | 0 | 0 | | whole circuit, convert |
+| Step read from the conversions | 97 to 103 ps | 99.7 ps | 100.1 ps | 101.7 ps | | whole circuit, convert |
+| Conversion error at 0.25, 0.75, 1.25, 1.85 ns | within 2 LSB | within 0.50 LSB | within 0.50 LSB | within 0.50 LSB | | whole circuit, convert |
+| Trimmed slow period | 1.95 to 2.05 ns | 1.991 ns | 2.000 ns | 2.011 ns | | whole circuit, convert |
+| Conversion power | at most 1.5 mW | 1.371 mW | 1.260 mW | 1.554 mW | | whole circuit, convert (limit at tt) |
+| Start of code 10 | 0.94 to 0.99 ns | 0.95 ns | 0.96 ns | 0.99 ns | | whole circuit, sweep |
+| Worst error, Tin of 0.02 to 1.9 ns | within 2 LSB | 0.50 LSB | 0.50 LSB | 1.00 LSB | | whole circuit, edges |
+| Model step against the transistors' step | within 5% | | | -3.69% (worst) | | model |
+| INL over 0 to 1.9 ns | at most 0.5 LSB | | 0.044 LSB (worst) | | | model |
 
-The step sigma at tt fell from 2.66 ps (period trim alone, release 1) to 0.68 ps, because the step search takes out each part's ring mismatch to within one ratio code (about 1.5 ps of step). The conversion power at ss_cold and ff_hot is printed by the convert bench, and the limit applies at tt.
+The supply current by block at tt, from `make block-currents` on commit 1788130 (doc/block-currents.md), averaged from the first START edge to the last eoc edge of convert's four conversions: reference 95.7 uA, core 445.8 uA, detector 56.3 uA, 597.8 uA in all. The release 1 record gave 486.5 uA for the core. The late tap's sinks no longer carry current, which pays for the launch fix xbd (design review S2).
+
+The step sigma at tt fell from 2.66 ps (period trim alone, release 1) to 0.79 ps, because the step search takes out each part's ring mismatch to within one ratio code (about 1.5 ps of step). The conversion power at ss_cold and ff_hot is printed by the convert bench, and the limit applies at tt.
 
 ### Release 1, period trim alone
 
@@ -113,10 +119,14 @@ The jitter figure is an estimate. ngspice has no periodic noise analysis, so the
 
 | Figure | Value | Source |
 |---|---|---|
-| Self-checking testbench | 203 searches (121 period, 82 step, with the sampler's bounce modelled in half of the first 70 step cases, and 12 step cases with fs high for 80% and ff for 83% of each period), 0 failures, 0 unknown outputs after reset | Icarus, trim_tb, rehearsal of 21f1e95 |
-| Worst slack, slow corner (ss, 100 C, 1.60 V, 5% derate) | 0.182 ns | routed, trim_flow, rehearsal of 21f1e95 |
-| Worst slack, fast corner (ff, -40 C, 1.95 V, 5% derate) | 0.082 ns | routed, trim_flow, rehearsal of 21f1e95 |
-| Detailed-route violations | 0 | routed, trim_flow, rehearsal of 21f1e95 |
+| Self-checking testbench | 222 cases: the 203 of release 2, and lost beats in the first, the confirming and the rerun's trial, dead slow and fast rings, fs stuck high and low, a ring that needs trim code 33 and a step that needs ratio code 34; 0 failures, 0 unknown outputs after reset | Icarus, trim_tb, rehearsal of 1788130 |
+| Worst slack, ss 100 C 1.60 V, 5% derate | 0.2925 ns | routed, trim_flow, rehearsal of 1788130 |
+| Worst slack, ss -40 C 1.60 V, 5% derate | 0.085 ns | routed, trim_flow, rehearsal of 1788130 |
+| Worst slack, ff -40 C 1.95 V, 5% derate | 0.1861 ns | routed, trim_flow, rehearsal of 1788130 |
+| Pulse-width and minimum-period violations, fs and ff at their measured waveforms | 0 at ss 100 C, 21 of 0.02 ns at ss -40 C, 0 at ff -40 C | routed, trim_flow, rehearsal of 1788130 |
+| Detailed-route violations | 0 | routed, trim_flow, rehearsal of 1788130 |
+
+The registers clocked by fs, ff and the beat pulse are mapped to dfbbp (flow/ring_flops.v), whose minimum low pulse is the shortest of the kit's rising-edge flip-flops with a clear. fs and ff are high for 69 to 83% of a period, so at ss -40 C they still miss by 0.02 ns (doc/attempts/trim-pulse-width.md). A kit flip-flop simulated as a toggle at ss_cold still toggled with 0.275 ns low, so the miss is against the kit's Liberty figure, not a simulated failure.
 
 fs and ff are each timed as a 1.40 ns clock, below the fastest first trial period that the step bench measured (1.457 ns at ff_hot over 10 mismatch samples in release 1), and each ripple stage as its own clock. The ring-rate logic of the beat sampler is a pipeline of one gate a stage, because at the slow corner a flip-flop leaves room for about one inverting gate at 1.40 ns. Both rings run for about 0.67 us in all at a 100 ps step at the drawn core's launch phase, and up to 0.76 us at the worst phase with a 90 ps step (trim testbench).
 

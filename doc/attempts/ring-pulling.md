@@ -37,6 +37,19 @@ The cascode bias line vc is held by the diode xnc (1/4) fed from xpc (8/1). A sc
 
 A quarter of the impedance moves the pulling by 0.09 ps, so vc is not the path. With larger decoupling on both lines (attempt 2) and a lower vc impedance (this one) the schematic keeps about -1.5 to -2.2 ps at ss_cold, which points at the launch itself or at iref through the bottom devices, and neither is reached by the bias lines.
 
+## Decomposition
+
+The design review of release 2 as built (S3) showed that the fast ring moves with the slow one while both run, so the step moves far less than either period. The step bench now prints the parts with pulling = 1: the slow ring's shift (pulling_ps), the fast ring's shift against the fast ring alone (fast_pulling_ps), their difference (step_pulling_ps), and the largest residual of the gap ts(k) - tf(k) at rises 2 to 20 from a fitted line (gap_residual_ps). The first rise is left out of the fit, because the launch moves it in each ring alone and the detector's offset takes that up. Run: the rehearsal of `.ci/run` on a clean clone of 1788130 (extracted core with xbd, both rings launched together, 10 ps bound, reltol 1e-4).
+
+| Corner | Slow ring (ps) | Fast ring (ps) | Step (ps) | Gap residual (ps) | Launch drift of the step (ps) |
+|---|---|---|---|---|---|
+| tt | -1.77 | -1.62 | -0.14 | 1.75 | -0.20 |
+| ss_cold | -4.20 | -3.46 | -0.74 | 3.48 | -0.12 |
+| ff_hot | +0.29 | +0.28 | +0.01 | 1.02 | -0.21 |
+| ff, 1.98 V, -40 C | -1.41 | -1.28 | -0.13 | 1.75 | -0.26 |
+
+The step moves by at most 0.74 ps while the slow period moves by 4.2 ps, and the step search, which runs both rings together as conversions do, takes the remaining shift out. The launch drift row (within 0.3 ps at every corner) bounds what reaches the code. The gap's residual at ss_cold is larger than the 1.1 ps of the design review, which fitted over Tin of 0 to 1.85 ns, and was not analysed further.
+
 ## Status
 
-Three attempts are recorded, and the row stays in signoff/pending as unmet with its best figures, from the rehearsal of .ci/run on 21f1e95 (extracted core, the slow ring alone now also at the 10 ps bound): -2.07 ps at tt, -4.12 ps at ss_cold and -0.43 ps at ff_hot. Meeting it needs a change to how the rings are launched or fed, for example a separate mirror gate line for each ring with its own master, which this release does not make.
+Three attempts are recorded, and after the launch drift was removed the row is still missed at ss_cold (-4.20 ps) in the rehearsal of 1788130, while tt (-1.77 ps) and ff_hot (+0.29 ps) now meet it. The row carries out_of_reach in signoff/hopvernier.toml with these three attempts and the decomposition above, and stays in signoff/pending. Meeting it needs a change to how the rings are launched or fed, for example a separate mirror gate line for each ring with its own master, which this release does not make.
