@@ -172,11 +172,13 @@ alter vtrim0 dc = $&v0
 
 * STEP SEARCH
 * Both rings launch together, as in the logic's trials. The 8-beat count is
-* 8 Ts/(Ts - Tf) rounded, from both rings' periods between rises step_from
-* and step_to. Cycles 1 to 19 predict the logic's count over cycles 5 to
-* 165, because the two rings' periods now settle alike after the launch and
-* the count is their ratio. The trial at ratio 16 gives the code from the design slope of 2.4
-* counts a code, and the trial at that code keeps it or moves it by one. A
+* 8 Ts/(Ts - Tf) rounded, from both rings' spans between rises step_from
+* and step_to (slowsettled and fastsettled, which with rises 1 to 20 equal
+* slowspan and fastspan). Cycles 1 to 19 predict the logic's count over
+* cycles 5 to 165, because the two rings' periods now settle alike after
+* the launch and the count is their ratio. The trial at ratio 16 gives the
+* code from the design slope of 2.4 counts a code, and the trial at that
+* code keeps it or moves it by one. A
 * confirming count outside nbeat - 2 to nbeat + 4 would make the logic rerun
 * both trials, which in a simulation gives the same counts again, so the
 * search ends there with search_err set, as trim_err would be. Every trial
