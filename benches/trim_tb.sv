@@ -848,9 +848,9 @@ module trim_tb;
     end
     timing_set = -1;
 
-    // ring outputs high for most of each period, as on the drawn core at
-    // ff_hot where fs is high for 80% and ff for 83% at the logic's
-    // threshold: steps of 85 to 118 ps at code 16 over twelve launch phases.
+    // ring outputs high for most of each period, fs for 80% and ff for 83%
+    // at the logic's threshold (the drawn core gives 41 to 43%): steps of
+    // 85 to 118 ps at code 16 over twelve launch phases.
     // The sampler bounce is left out here, because its second change eats
     // two of the four low samples of a beat.
     slow_duty = 0.80;
@@ -864,7 +864,7 @@ module trim_tb;
     // RECOVERY
     // One beat missed in the first, the second, or the second and the
     // rerun's trial at code 16, where the lower count at code 16 is right.
-    // The last at the drawn core's ff_hot duty cycle.
+    // The last with fs high for 80% and ff for 83% of a period.
     run_lost_case(1'b1, 1'b0, 1'b0, 1'b0, 0.5, 0.5);
     run_lost_case(1'b0, 1'b1, 1'b0, 1'b0, 0.5, 0.5);
     run_lost_case(1'b0, 1'b1, 1'b1, 1'b0, 0.5, 0.5);

@@ -565,11 +565,10 @@ the S1 to S3 of the first reading of the plan above.
      - low
      - fs and ff are constrained with their measured waveform per corner,
        ss -40 C 1.60 V is timed too, and the ring-clocked registers are
-       mapped to dfbbp. ss 100 C and ff -40 C are met. At ss -40 C 21
-       registers miss by 0.02 ns after three recorded attempts
-       (``doc/attempts/trim-pulse-width.md``).
-     - ``trim_pulse_slow``, ``trim_pulse_cold`` (pending),
-       ``trim_pulse_fast``, ``trim_slack_cold``.
+       mapped to dfbbp. With the waveform measured after xbd (W1) every
+       corner is met (``doc/attempts/trim-pulse-width.md``).
+     - ``trim_pulse_slow``, ``trim_pulse_cold``, ``trim_pulse_fast``,
+       ``trim_slack_cold``.
    * - S6
      - The transfer curve and block currents came from release 1.
      - medium
@@ -616,6 +615,13 @@ the S1 to S3 of the first reading of the plan above.
      - medium
      - trim_err is set when either search ends on code 0 or 31.
      - ``trim_tb``: trim code 33 and ratio code 34 set trim_err.
+   * - W1
+     - The ring waveform in the constraints and the datasheet predated xbd
+       (69 to 83% high).
+     - low
+     - Measured again on the extracted core: 41 to 43% high. trim_flow
+       meets every pulse check.
+     - ``trim_pulse_cold``, ``trim_pulse_slow``, ``trim_pulse_fast``.
 
 Results
 -------

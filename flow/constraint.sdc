@@ -9,20 +9,21 @@ create_clock -name clk_ref -period 20.0 [get_ports clk_ref]
 # least about 1.75 ns over corners and mismatch. It is timed at the fs
 # clock's period all the same.
 #
-# Both ring outputs are high for most of a period. ring_waveform holds each
-# ring's period and high time in ns, measured at vdd/2 on the drawn core
-# with both rings running at the corner's trimmed codes (cycles 3 to 18).
+# Both ring outputs are high for a little less than half a period.
+# ring_waveform holds each ring's period and high time in ns, measured at
+# vdd/2 on the drawn core with both rings running at the corner's trimmed
+# codes (cycles 3 to 18), fs and ff each loaded by a kit clock buffer.
 # Setup and hold are timed at 1.40 ns with the measured share of the
 # period high, and trim_sta.tcl checks pulse widths on the measured
 # waveform itself. Each Liberty corner takes the analog corner that bounds
 # it: ss_cold for ss 100 C 1.60 V and ss -40 C 1.60 V, whose process and
-# supply it shares, and ff_hot, whose low times are the shortest of the
+# supply it shares, and ff_hot, whose high times are the shortest of the
 # three corners, for ff -40 C 1.95 V. The flow itself repairs with the slow
 # corner's waveform.
 set ring_waveform [dict create \
-  slow {fs {1.989 1.375} ff {1.890 1.382}} \
-  cold {fs {1.989 1.375} ff {1.890 1.382}} \
-  fast {fs {1.995 1.593} ff {1.896 1.569}}]
+  slow {fs {2.000 0.835} ff {1.899 0.817}} \
+  cold {fs {2.000 0.835} ff {1.899 0.817}} \
+  fast {fs {2.011 0.824} ff {1.909 0.793}}]
 set ring_corner slow
 if {[info exists ::env(TRIM_CORNER)]} {
   set ring_corner $::env(TRIM_CORNER)

@@ -274,9 +274,10 @@ module hopvernier_trim #(
   // sampler that resolves late near coincidence therefore adds no beat,
   // neither where the fast edge passes the falling edge of fs nor where it
   // passes the rising one. A cleared steady flag reads as a change, so the
-  // launch of the rings is never taken as a beat. Three samples and not
-  // more are asked for, because at ff_hot fs is high for 80% of a period at
-  // the logic's threshold, which leaves four samples low in a beat of 100 ps.
+  // launch of the rings is never taken as a beat. Three samples are asked
+  // for, which still holds with four low samples a beat (trim_tb runs fs
+  // high for 80% of a period). At ff_hot fs is high for 41% of a period at
+  // the logic's threshold, about twelve low samples in a beat of 100 ps.
   //
   // Every path here runs at the ring rate, where a flip-flop leaves room
   // for about one inverting gate at the slow corner, so the logic is

@@ -44,7 +44,7 @@ make test       # the pytest tests that CI runs
 
 ## Key parameters
 
-The figures come from a rehearsal of `.ci/run` on a clean clone of commit 1788130 with an empty HOME: rc 0, 113.5 min wall (6,811 s) on 8 cores, while four record runs of ours shared the machine for its first 40 minutes. hopvernier_core ended SIGNOFF PASS and hopvernier SIGNOFF OPEN, with ring_pulling and trim_pulse_cold the two failed rows, both listed in `signoff/pending` after three recorded attempts. The faults check caught all four planted faults, and the core's narrow_unit fault failed LVS.
+The figures come from a rehearsal of `.ci/run` on a clean clone of commit 1788130 with an empty HOME: rc 0, 113.5 min wall (6,811 s) on 8 cores, while four record runs of ours shared the machine for its first 40 minutes. hopvernier_core ended SIGNOFF PASS and hopvernier SIGNOFF OPEN, with ring_pulling and trim_pulse_cold the two failed rows, both listed in `signoff/pending` after three recorded attempts. The faults check caught all four planted faults, and the core's narrow_unit fault failed LVS. The two trim-logic rows come from a later trim_flow run on the same logic (commit 82d8a2e) with fs and ff constrained by the extracted core's measured waveform, where trim_pulse_cold is met.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -68,8 +68,8 @@ The figures come from a rehearsal of `.ci/run` on a clean clone of commit 178813
 | INL over 0 to 1.9 ns | at most 0.5 LSB | 0.044 LSB | ss_cold | model | met |
 | Model step against the transistors' step | within 5% | -3.69% | ff_hot | model against extracted core | met |
 | Trim testbench failures, cases, unknown outputs | 0, at least 32, 0 | 0, 222, 0 | no corner | Icarus, RTL | met |
-| Trim logic slack at ss 100 C, ss -40 C and ff -40 C, 5% derate | at least 0 ns | 0.2925, 0.085 and 0.1861 ns | | routed | met |
-| Trim logic pulse-width violations at ss 100 C, ss -40 C and ff -40 C | 0 | 0, 21 and 0 | ss -40 C misses by 0.02 ns | routed | ss -40 C missed after three attempts, in `signoff/pending` |
+| Trim logic slack at ss 100 C, ss -40 C and ff -40 C, 5% derate (trim_flow on the logic of 82d8a2e) | at least 0 ns | 0.3015, 0.094 and 0.1861 ns | | routed | met |
+| Trim logic pulse-width violations at ss 100 C, ss -40 C and ff -40 C, fs and ff at the extracted core's waveform (trim_flow on the logic of 82d8a2e) | 0 | 0, 0 and 0 | worst slack +0.22 ns at ss -40 C | routed | met |
 
 ### Search decks against the trim logic
 
@@ -105,7 +105,6 @@ The three longest runs were convert at ff_hot (80.6 min), tt (79.8) and ss_cold 
 
 - CI is over its budget of time, as given above, and convert runs past half of its time-out on a loaded machine.
 - Ring pulling is missed at ss_cold after three recorded attempts (`doc/attempts/ring-pulling.md`); the step itself moves by 0.74 ps.
-- The ring-clocked registers of the trim logic miss their minimum low pulse by 0.02 ns at ss -40 C 1.60 V after three recorded attempts (`doc/attempts/trim-pulse-width.md`).
 - Intervals at or beyond the trimmed slow period wrap, and nothing flags it. The coarse counter of the next release removes that limit.
 - The trim is taken once, at start-up and at the operating temperature. Drift after the trim is not bounded.
 - Only the core is drawn. The reference and the detector are schematics with estimated wire loads.

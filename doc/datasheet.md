@@ -42,7 +42,7 @@ Both rings take their current from one trimmed reference through one array of ma
 1. Apply the supply. The reference starts by itself and settles within 2 us of the end of a 10 us ramp.
 2. Release rst_n once the supply has been stable for 2 us, with clk_ref running.
 3. Period search. hopvernier_trim searches the five trim bits, MSB first from 10000, with ratio at 16. For each bit it waits 32 clk_ref cycles for the array's gate line, runs the slow ring alone for 16 cycles (320 ns) while a ripple counter counts its edges, and reads the count two cycles after the ring stops. The bit is kept while the count is at most 161 (N_KEEP) and no overflow occurred, which centres the period on 2.00 ns. This takes 252 clk_ref cycles, two of them in the reset synchroniser.
-4. Step search. With the trim fixed, each trial waits 32 cycles and then runs both rings. fs is sampled on every rising ff edge through two flip-flops, a rise of the sample after three equal samples is a beat (on the drawn core fs is high for up to 80% of a period at ff_hot, which leaves about four low samples a beat), and the ff edges from the first beat to the ninth are counted (8 beats, 8 Ts/(Ts - Tf), 160 for a 100 ps step). Both rings stop at the ninth beat, and the count is read three cycles later. The first trial runs at ratio 16; a table of 31 count thresholds, the count predicted along 1/count with the design slope of 2.4 counts a code, gives the largest ratio code that keeps a count of at least 159 (N_BEAT). The second trial runs at that code and keeps it, moves it down by one if its count is below 159, or up by one if it is 162 or more. A confirming count outside 157 to 163 means the estimate was more than one code off, most often because the sampler missed a beat. The logic then runs both trials once more from ratio 16, and takes its estimate from the lower of the two counts at code 16, since a missed beat only lengthens a count. A trial with no ninth beat within 25 cycles reads as the largest count and sets trim_err. Each trial takes at most 60 cycles.
+4. Step search. With the trim fixed, each trial waits 32 cycles and then runs both rings. fs is sampled on every rising ff edge through two flip-flops, a rise of the sample after three equal samples is a beat (on the drawn core fs is high for 41 to 42% of a period at ss_cold and ff_hot, which leaves about twelve low samples a beat), and the ff edges from the first beat to the ninth are counted (8 beats, 8 Ts/(Ts - Tf), 160 for a 100 ps step). Both rings stop at the ninth beat, and the count is read three cycles later. The first trial runs at ratio 16; a table of 31 count thresholds, the count predicted along 1/count with the design slope of 2.4 counts a code, gives the largest ratio code that keeps a count of at least 159 (N_BEAT). The second trial runs at that code and keeps it, moves it down by one if its count is below 159, or up by one if it is 162 or more. A confirming count outside 157 to 163 means the estimate was more than one code off, most often because the sampler missed a beat. The logic then runs both trials once more from ratio 16, and takes its estimate from the lower of the two counts at code 16, since a missed beat only lengthens a count. A trial with no ninth beat within 25 cycles reads as the largest count and sets trim_err. Each trial takes at most 60 cycles.
 5. done rises after both searches, at most 372 clk_ref cycles (7.44 us) after rst_n is released, or 492 cycles (9.84 us) with the rerun. The trim and ratio codes then stay fixed until the next reset.
 
 trim_err is set when either search ends on code 0 or 31 (beyond the reach of 2 to 29 that every simulated part needed), when a step trial times out, or when the rerun's confirming count is still outside 157 to 163. In the trim testbench a dead or stuck ring and a part outside the trim's reach set it. The codes are then the logic's best guess and the step may be off by more than the 97 to 103 ps the searches hold. A user who sees trim_err should pulse rst_n to trim again, with clk_ref and the supply within their ranges, and treat the part as failed if it is set again.
@@ -120,13 +120,22 @@ The jitter figure is an estimate. ngspice has no periodic noise analysis, so the
 | Figure | Value | Source |
 |---|---|---|
 | Self-checking testbench | 222 cases: the 203 of release 2, and lost beats in the first, the confirming and the rerun's trial, dead slow and fast rings, fs stuck high and low, a ring that needs trim code 33 and a step that needs ratio code 34; 0 failures, 0 unknown outputs after reset | Icarus, trim_tb, rehearsal of 1788130 |
-| Worst slack, ss 100 C 1.60 V, 5% derate | 0.2925 ns | routed, trim_flow, rehearsal of 1788130 |
-| Worst slack, ss -40 C 1.60 V, 5% derate | 0.085 ns | routed, trim_flow, rehearsal of 1788130 |
-| Worst slack, ff -40 C 1.95 V, 5% derate | 0.1861 ns | routed, trim_flow, rehearsal of 1788130 |
-| Pulse-width and minimum-period violations, fs and ff at their measured waveforms | 0 at ss 100 C, 21 of 0.02 ns at ss -40 C, 0 at ff -40 C | routed, trim_flow, rehearsal of 1788130 |
-| Detailed-route violations | 0 | routed, trim_flow, rehearsal of 1788130 |
+| Worst slack, ss 100 C 1.60 V, 5% derate | 0.3015 ns | routed, trim_flow on the logic of 82d8a2e |
+| Worst slack, ss -40 C 1.60 V, 5% derate | 0.094 ns | routed, trim_flow on the logic of 82d8a2e |
+| Worst slack, ff -40 C 1.95 V, 5% derate | 0.1861 ns | routed, trim_flow on the logic of 82d8a2e |
+| Pulse-width and minimum-period violations, fs and ff at their measured waveforms | 0 at every corner; worst slack +0.27 ns at ss 100 C, +0.22 ns at ss -40 C, +0.65 ns at ff -40 C | routed, trim_flow on the logic of 82d8a2e |
+| Detailed-route violations | 0 | routed, trim_flow on the logic of 82d8a2e |
 
-The registers clocked by fs, ff and the beat pulse are mapped to dfbbp (flow/ring_flops.v), whose minimum low pulse is the shortest of the kit's rising-edge flip-flops with a clear. fs and ff are high for 69 to 83% of a period, so at ss -40 C they still miss by 0.02 ns (doc/attempts/trim-pulse-width.md). A kit flip-flop simulated as a toggle at ss_cold still toggled with 0.275 ns low, so the miss is against the kit's Liberty figure, not a simulated failure.
+The registers clocked by fs, ff and the beat pulse are mapped to dfbbp (flow/ring_flops.v). fs and ff are constrained with the waveform of the extracted core, both rings running at the trimmed codes and each output loaded by a kit clock buffer, measured at vdd/2 over cycles 3 to 18:
+
+| Corner | Codes (trim, ratio) | fs period | fs high | ff period | ff high |
+|---|---|---|---|---|---|
+| ss_cold (timing corners ss 100 C and ss -40 C) | 25, 16 | 2.000 ns | 0.835 ns (41.8%) | 1.899 ns | 0.817 ns (43.0%) |
+| ff_hot (timing corner ff -40 C) | 4, 16 | 2.011 ns | 0.824 ns (41.0%) | 1.909 ns | 0.793 ns (41.6%) |
+
+The high phase is the short one. At ss -40 C a dfbbp needs 0.63 ns high at its pin against 0.84 ns.
+
+The trim_flow figures above come from `signoff sim signoff/hopvernier.toml trim_flow` on the logic of commit 82d8a2e with this waveform (flow wall time 436 s). The waveform comes from a scratch deck of both rings launched together at fixed codes through signoff sim (50 ns, reltol 1e-4, 10 ps bound), which is not part of the project.
 
 fs and ff are each timed as a 1.40 ns clock, below the fastest first trial period that the step bench measured (1.457 ns at ff_hot over 10 mismatch samples in release 1), and each ripple stage as its own clock. The ring-rate logic of the beat sampler is a pipeline of one gate a stage, because at the slow corner a flip-flop leaves room for about one inverting gate at 1.40 ns. Both rings run for about 0.67 us in all at a 100 ps step at the drawn core's launch phase, and up to 0.76 us at the worst phase with a 90 ps step (trim testbench).
 

@@ -58,3 +58,5 @@ Route violations were 0. Every ff-clocked register misses at ss -40 C, needing 0
 ## Status
 
 The gap is not closed at ss -40 C. The latch pairs clear every pulse check but cost 0.56 to 0.72 ns on the ring-rate paths, so they were not kept. The dfbbp mapping was kept (flow/ring_flops.v through the flow's latch-map hook), because it meets ss 100 C and ff -40 C with more setup and hold slack than before and cuts the worst miss at ss -40 C from 0.16 to 0.02 ns. trim_flow on the kept files (`signoff sim signoff/hopvernier.toml trim_flow`, flow wall time 6 min) gave slack_slow_ns 0.2925, slack_cold_ns 0.085, slack_fast_ns 0.1861, pulse violations 0, 21 and 0, route violations 0. trim_pulse_slow is met, and trim_pulse_cold stays in signoff/pending with 21 violations after three attempts. The remaining options are a clock tree built for a lower transition at the ring-clocked pins together with dfbbp, which would close by about 0.02 ns at best, and a core output stage with a duty cycle nearer 50%, which removes the short phase at its source.
+
+The waveforms above were measured before xbd was added to the ring's output buffer. Measured again on the extracted core with xbd, fs and ff are high for 41 to 43% of a period at ss_cold and ff_hot, the low phase is about 1.1 ns and the high phase 0.79 to 0.84 ns. trim_flow on the same logic with that waveform gives 0 violations at every corner (worst pulse slack +0.22 ns at ss -40 C), so trim_pulse_cold is met and no longer pending.

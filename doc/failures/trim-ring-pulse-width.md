@@ -29,6 +29,8 @@ Partly closed after three recorded attempts (Ring-clock pulse width in the trim 
 
 What is left is dfbbp with a clock tree that brings the transition at the ring-clocked pins from about 0.07 to 0.05 ns, which would close by about 0.02 ns at best, or a core output stage with a duty cycle near 50%, which removes the short phase at its source.
 
+The duty cycles in the table above predate xbd in the ring's output buffer. With xbd both outputs are high for 41 to 43% of a period, and trim_flow with that waveform meets every corner, so the miss is closed (Ring-clock pulse width in the trim logic, Status).
+
 ## Run
 
 Waveforms from a scratch deck of both rings launched together at fixed codes (50 ns, reltol 1e-4, 40 ps bound) through signoff sim at tt, ss_cold and ff_hot. trim_flow in /tmp/logic/flow2: slack_slow_ns 0.1938, slack_cold_ns 0.0993, slack_fast_ns 0.082, pulse_violations_slow 20, pulse_violations_cold 22, pulse_violations_fast 0, route_violations 0. The same waveforms at the fast corner with the ff low time cut to 0.01 ns gave 21 violations.
