@@ -1,6 +1,7 @@
 * SUPPLIES
-* The IP's current is taken through vmeas. The bench's logic buffers run from
-* their own source so that they stay out of the conversion power.
+* The current of the IP, the trim logic's cells included, is taken through
+* vmeas. The read-out loads on the detector's outputs run from their own
+* source and stay out of the conversion power.
 vsupply vsource 0 pwl(0 0 {t_ramp} {vdd})
 rsupply vsource vsense 0.2
 vmeas vdd vsense 0
@@ -29,26 +30,23 @@ a_out [d_cal d_cal_f d_done d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
 .model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hopvernier_trim.vvp"]
 
 * Kit buffers stand for the logic block's output drivers.
-xbuf_cal cal_logic 0 0 vlogic vlogic cal sky130_fd_sc_hd__buf_2
-xbuf_cal_f cal_f_logic 0 0 vlogic vlogic cal_f sky130_fd_sc_hd__buf_2
-xbuf_done done_logic 0 0 vlogic vlogic done sky130_fd_sc_hd__buf_2
-xbuf_trim4 trim4_logic 0 0 vlogic vlogic trim4 sky130_fd_sc_hd__buf_2
-xbuf_trim3 trim3_logic 0 0 vlogic vlogic trim3 sky130_fd_sc_hd__buf_2
-xbuf_trim2 trim2_logic 0 0 vlogic vlogic trim2 sky130_fd_sc_hd__buf_2
-xbuf_trim1 trim1_logic 0 0 vlogic vlogic trim1 sky130_fd_sc_hd__buf_2
-xbuf_trim0 trim0_logic 0 0 vlogic vlogic trim0 sky130_fd_sc_hd__buf_2
-xbuf_ratio4 ratio4_logic 0 0 vlogic vlogic ratio4 sky130_fd_sc_hd__buf_2
-xbuf_ratio3 ratio3_logic 0 0 vlogic vlogic ratio3 sky130_fd_sc_hd__buf_2
-xbuf_ratio2 ratio2_logic 0 0 vlogic vlogic ratio2 sky130_fd_sc_hd__buf_2
-xbuf_ratio1 ratio1_logic 0 0 vlogic vlogic ratio1 sky130_fd_sc_hd__buf_2
-xbuf_ratio0 ratio0_logic 0 0 vlogic vlogic ratio0 sky130_fd_sc_hd__buf_2
-xbuf_trim_err trim_err_logic 0 0 vlogic vlogic trim_err sky130_fd_sc_hd__buf_2
+xbuf_cal cal_logic 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
+xbuf_cal_f cal_f_logic 0 0 vdd vdd cal_f sky130_fd_sc_hd__buf_2
+xbuf_done done_logic 0 0 vdd vdd done sky130_fd_sc_hd__buf_2
+xbuf_trim4 trim4_logic 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
+xbuf_trim3 trim3_logic 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
+xbuf_trim2 trim2_logic 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
+xbuf_trim1 trim1_logic 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
+xbuf_trim0 trim0_logic 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
+xbuf_ratio4 ratio4_logic 0 0 vdd vdd ratio4 sky130_fd_sc_hd__buf_2
+xbuf_ratio3 ratio3_logic 0 0 vdd vdd ratio3 sky130_fd_sc_hd__buf_2
+xbuf_ratio2 ratio2_logic 0 0 vdd vdd ratio2 sky130_fd_sc_hd__buf_2
+xbuf_ratio1 ratio1_logic 0 0 vdd vdd ratio1 sky130_fd_sc_hd__buf_2
+xbuf_ratio0 ratio0_logic 0 0 vdd vdd ratio0 sky130_fd_sc_hd__buf_2
+xbuf_trim_err trim_err_logic 0 0 vdd vdd trim_err sky130_fd_sc_hd__buf_2
 
 * RING OUTPUT LOADS
-* fs clocks the trim logic's period counter and ff its beat sampler, so each
-* drives a kit flip-flop's clock pin as well as the bridge.
-xload_fs fs 0 0 0 vlogic vlogic fs_count sky130_fd_sc_hd__dfxtp_1
-xload_ff ff 0 0 0 vlogic vlogic ff_count sky130_fd_sc_hd__dfxtp_1
+.include benches/trim_clock_network.inc
 
 * The detector's outputs drive a kit buffer each, as the read-out logic would.
 xload_eoc eoc 0 0 vlogic vlogic eoc_read sky130_fd_sc_hd__buf_2
