@@ -24,7 +24,8 @@ help:
 # SET-UP CHECKS
 # Made when the makefile is read, so that a missing kit stops the run before
 # the Python environment or the layout is built.
-KIT_GOALS := layout build/layout/hopvernier_core.gds layout-report convert convert-mismatch \
+KIT_GOALS := all rtl build/rtl/hopvernier_trim_cosim.vvp test \
+	layout build/layout/hopvernier_core.gds layout-report convert convert-mismatch \
 	trim-start-held headroom block-currents step-record model-record area-estimate \
 	transfer-curve code10-mismatch tolerance-record search-record signoff
 FLOW_GOALS := signoff
@@ -56,11 +57,15 @@ $(VENV)/.done: requirements.txt
 setup: $(VENV)/.done
 
 # TRIM LOGIC FOR NGSPICE
-build/rtl/hopvernier_trim.vvp: rtl/hopvernier_trim.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+# The clock gates are kit cells, simulated from the kit's functional models.
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-rtl: build/rtl/hopvernier_trim.vvp
+build/rtl/hopvernier_trim_cosim.vvp: rtl/hopvernier_trim.sv benches/trim_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s hopvernier_trim_cosim -o $@ $^ \
+		$(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+
+rtl: build/rtl/hopvernier_trim_cosim.vvp
 
 # DRAWN CORE
 # An error in the script stops Magic before its gds write, and Magic still
@@ -117,7 +122,7 @@ endif
 endif
 
 convert: setup rtl layout
-	@echo 'convert: the whole circuit at tt with Tin = $(TIN_SHOWN) ns, about 40 minutes on a partly loaded machine, up to 80 in the CI rehearsal'
+	@echo 'convert: the whole circuit at tt with Tin = $(TIN_SHOWN) ns, about 60 minutes with other simulations sharing the machine, up to 80 in the CI rehearsal'
 	@signoff sim $(CONFIG) convert --corner tt $(CONVERT_AT) --out $(CONVERT_OUT) > $(CONVERT_LOG) 2>&1; \
 	status=$$?; \
 	$(VPY) -m hopvernier.measure convert-report $(CONVERT_OUT) \

@@ -23,7 +23,7 @@ xdut vdd 0 start stop clr cal cal_f done trim4 trim3 trim2 trim1 trim0
 .option klu trtol=1 reltol=3e-4
 
 .control
-save v(start) v(stop) v(eoc) v(fs) v(ff) v(done) v(trim_err) i(vmeas)
+save v(start) v(stop) v(eoc) v(fs) v(ff) v(fs_clock) v(ff_clock) v(done) v(trim_err) i(vmeas)
 + v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(ratio4) v(ratio3) v(ratio2) v(ratio1) v(ratio0)
 + v(code4) v(code3) v(code2) v(code1) v(code0)

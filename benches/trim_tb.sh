@@ -4,7 +4,11 @@ run=${SIGNOFF_DIR:?SIGNOFF_DIR must name the run folder}
 log="$run/trim_tb.log"
 
 # COMPILE
-iverilog -g2012 -Wall -s trim_tb -o "$run/trim_tb.vvp" rtl/hopvernier_trim.sv benches/trim_tb.sv
+# The clock gates are kit cells, simulated from the kit's functional models.
+cells="${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+[ -f "$cells/sky130_fd_sc_hd.v" ] || { echo "trim_tb: no cell models in $cells" >&2; exit 1; }
+iverilog -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY= -s trim_tb -o "$run/trim_tb.vvp" \
+    rtl/hopvernier_trim.sv benches/trim_tb.sv "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v"
 
 # SIMULATE
 # vvp's own messages go to the log too, so a crash is shown with what came before it.

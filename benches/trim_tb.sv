@@ -99,6 +99,9 @@ module trim_tb;
   int bounces = 0;
   bit monitor_armed = 1'b0;
   bit monitor_on = 1'b0;
+  bit converting = 1'b0;  // both rings free-running after done, as in conversions
+  int gated_edges = 0;  // ring edges past the clock gates while converting
+  int leak_cases = 0;
 
   // both rings' run time and the counts, per step search
   real trial_start;
@@ -262,6 +265,25 @@ module trim_tb;
   always @(negedge cal_f) if (rst_n === 1'b1) trial_ns.push_back($realtime - trial_start);
   always @(posedge dut.beat_clear) if (rst_n === 1'b1 && dut.trimmed) readings.push_back(int'(dut.reading));
 
+  // CONVERSIONS AFTER DONE
+  // Once done is high the rings run in every conversion, with cal and cal_f
+  // low. While converting is set both run freely at 2.00 and 1.90 ns, and no
+  // edge may reach the registers behind the clock gates.
+  always begin : conversion_slow
+    wait (converting);
+    fs_ring = ~fs_ring;
+    #1.00;
+  end
+
+  always begin : conversion_fast
+    wait (converting);
+    ff = ~ff;
+    #0.95;
+  end
+
+  always @(posedge dut.fs_clock) if (converting) gated_edges++;
+  always @(posedge dut.ff_clock) if (converting) gated_edges++;
+
   // UNKNOWN OUTPUT MONITOR
   // Armed at the first clk_ref edge after rst_n is first asserted, then
   // checked at every edge until the end of the test.
@@ -348,12 +370,16 @@ module trim_tb;
     #(phase) rst_n = 1'b1;
   endtask
 
-  // Returns 1 if trim, ratio, trim_err, done, cal or cal_f moved in the cycles after done.
-  task automatic watch_after_done(output bit moved);
+  // Both rings run as in conversions through the cycles after done. moved
+  // is set if trim, ratio, trim_err, done, cal or cal_f moved, and leaked if
+  // a ring edge passed a clock gate.
+  task automatic watch_after_done(output bit moved, output bit leaked);
     logic [4:0] final_trim = trim;
     logic [4:0] final_ratio = ratio;
     logic final_error = trim_err;
+    int edges_before = gated_edges;
     moved = 1'b0;
+    converting = done === 1'b1;
     repeat (WATCH_CYCLES) begin
       @(posedge clk_ref);
       #1;
@@ -361,6 +387,11 @@ module trim_tb;
           cal !== 1'b0 || cal_f !== 1'b0)
         moved = 1'b1;
     end
+    converting = 1'b0;
+    #2 fs_ring = 1'b0;
+    ff = 1'b0;
+    leaked = gated_edges != edges_before;
+    if (leaked) leak_cases++;
   endtask
 
   // A first confirming count outside its window runs the step search twice.
@@ -508,7 +539,7 @@ module trim_tb;
   task automatic run_case(input real ts16, input real latency, input bit fast_on);
     int nearest, cycles, code;
     real nearest_period, final_period, nearest_error, final_error, resolution;
-    bit code_ok, period_checked, period_ok, time_ok, moved, error_expected;
+    bit code_ok, period_checked, period_ok, time_ok, moved, leaked, error_expected;
     string misses = "";
 
     period_cases++;
@@ -519,7 +550,7 @@ module trim_tb;
     fast_enable = fast_on;
     reset_and_release(5.0 + (cases * 7) % 11);
     wait_done(cycles);
-    watch_after_done(moved);
+    watch_after_done(moved, leaked);
 
     nearest = nearest_code(ts16);
     nearest_period = slow_period(ts16, nearest);
@@ -566,6 +597,11 @@ module trim_tb;
     if (moved) begin
       failures++;
       misses = {misses, " trim, ratio, done, cal or cal_f moved after done;"};
+    end
+
+    if (leaked) begin
+      failures++;
+      misses = {misses, " ring edges passed the clock gates after done;"};
     end
 
     $display("case %0d: Ts16 %0.3f ns, latency %0.2f ns, code %0d (nearest %0d), period %0.4f ns (%0.2f%%), done after %0d cycles, trim_err %b",
@@ -644,7 +680,7 @@ module trim_tb;
                                 input bit stuck_high, input bit stuck_low, input bit first,
                                 input bit second, input bit third, input bit fourth);
     int cycles;
-    bit moved;
+    bit moved, leaked;
     string misses = "";
 
     cases++;
@@ -662,7 +698,7 @@ module trim_tb;
     lost_beats = 0;
     reset_and_release(5.0 + (cases * 7) % 11);
     wait_done(cycles);
-    watch_after_done(moved);
+    watch_after_done(moved, leaked);
 
     if (done !== 1'b1 || cycles > RERUN_DONE_CYCLES) begin
       failures++;
@@ -675,6 +711,10 @@ module trim_tb;
     if (moved) begin
       failures++;
       misses = {misses, " trim, ratio, trim_err, done, cal or cal_f moved after done;"};
+    end
+    if (leaked) begin
+      failures++;
+      misses = {misses, " ring edges passed the clock gates after done;"};
     end
     if (lost_beats != lost_count()) begin
       failures++;
@@ -708,7 +748,7 @@ module trim_tb;
   task automatic reset_test();
     int cycles;
     int wrong = 0;
-    bit moved;
+    bit moved, leaked;
 
     // held from power-up with both rings idle
     ring_enable = 1'b0;
@@ -732,7 +772,7 @@ module trim_tb;
     // bit is kept, and all four step trials time out
     #5 rst_n = 1'b1;
     wait_done(cycles);
-    watch_after_done(moved);
+    watch_after_done(moved, leaked);
     if (done !== 1'b1 || cycles > RERUN_DONE_CYCLES || trim !== 5'b11111 || ratio !== 5'b11111 || trim_err !== 1'b1) begin
       failures++;
       $display("MISS reset test, rings idle after reset: done %b after %0d cycles, trim %b, ratio %b, trim_err %b, expected 11111, 11111 and 1 within %0d cycles",
@@ -741,6 +781,10 @@ module trim_tb;
     if (moved) begin
       failures++;
       $display("MISS reset test, rings idle after reset: trim, ratio, done, cal or cal_f moved after done");
+    end
+    if (leaked) begin
+      failures++;
+      $display("MISS reset test, rings idle after reset: ring edges passed the clock gates after done");
     end
     $display("reset test: done after %0d cycles with both rings idle (at most %0d)", cycles, RERUN_DONE_CYCLES);
 
@@ -895,6 +939,7 @@ module trim_tb;
     $display("%0d step searches ended above +0.9%% of a ratio of 20", above_architecture);
     $display("%0d sampler bounces applied", bounces);
     $display("8-beat counts read at most %0.2f counts from their exact values", worst_count_error);
+    $display("%0d ring edges passed the clock gates after done, in %0d cases", gated_edges, leak_cases);
     $display("both rings ran at most %0.1f ns in one trial and %0.1f ns in one search (case %0d)",
              worst_trial_ns, worst_search_ns, worst_search_case);
     for (int j = 0; j < 3; j++)

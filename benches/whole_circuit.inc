@@ -16,18 +16,18 @@ vreset reset_source 0 pwl(0 0 {t_reset} 0 {t_reset+1n} {vdd})
 a_in [clock_source reset_source fs ff] [d_clock d_reset d_fs d_ff] to_logic
 a_trim [d_clock d_reset d_fs d_ff]
 + [d_cal d_cal_f d_done d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
-+ d_ratio4 d_ratio3 d_ratio2 d_ratio1 d_ratio0 d_trim_err] trim_logic
++ d_ratio4 d_ratio3 d_ratio2 d_ratio1 d_ratio0 d_trim_err d_searching] trim_logic
 a_out [d_cal d_cal_f d_done d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
-+ d_ratio4 d_ratio3 d_ratio2 d_ratio1 d_ratio0 d_trim_err]
++ d_ratio4 d_ratio3 d_ratio2 d_ratio1 d_ratio0 d_trim_err d_searching]
 + [cal_logic cal_f_logic done_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic
-+ ratio4_logic ratio3_logic ratio2_logic ratio1_logic ratio0_logic trim_err_logic] to_volts
++ ratio4_logic ratio3_logic ratio2_logic ratio1_logic ratio0_logic trim_err_logic searching] to_volts
 * One threshold, because a band between in_low and in_high passes an unknown
 * state, and Verilog counts 0 to x and x to 1 as two rising edges.
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model to_volts dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
 * No delay parameter here: with one, ngspice steps back behind the Icarus time
 * after a rejected step and the shim stops with a time reversal error.
-.model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hopvernier_trim.vvp"]
+.model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hopvernier_trim_cosim.vvp"]
 
 * Kit buffers stand for the logic block's output drivers.
 xbuf_cal cal_logic 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2

@@ -48,10 +48,10 @@ xdut vdd 0 start stop clr cal cal_f done trim4 trim3 trim2 trim1 trim0
 + ratio4 ratio3 ratio2 ratio1 ratio0 fs ff code4 code3 code2 code1 code0 eoc err hopvernier
 
 * RING OUTPUT LOADS
-* fs clocks the first stage of the trim logic's period counter and ff its
-* beat sampler, so both rings see one load.
-xload_fs fs 0 0 0 vlogic vlogic fs_count sky130_fd_sc_hd__dfxtp_1
-xload_ff ff 0 0 0 vlogic vlogic ff_count sky130_fd_sc_hd__dfxtp_1
+* fs and ff each drive one clock gate of the trim logic, open until done.
+xsearching done 0 0 vlogic vlogic searching sky130_fd_sc_hd__inv_1
+xgate_fs fs searching 0 0 vlogic vlogic fs_clock sky130_fd_sc_hd__dlclkp_1
+xgate_ff ff searching 0 0 vlogic vlogic ff_clock sky130_fd_sc_hd__dlclkp_1
 
 * DETECTOR OUTPUT LOADS
 * Each output drives a kit buffer, as the read-out logic would.

@@ -622,6 +622,13 @@ the S1 to S3 of the first reading of the plan above.
      - Measured again on the extracted core: 41 to 43% high. trim_flow
        meets every pulse check.
      - ``trim_pulse_cold``, ``trim_pulse_slow``, ``trim_pulse_fast``.
+   * - W2
+     - The conversion power left out the trim logic, whose ring-clocked
+       registers and clock trees kept switching in every conversion.
+     - high
+     - Kit clock gates on fs and ff close at done. convert counts the
+       logic's cells.
+     - ``conversion_power``, ``logic_clocks_still``, ``trim_tb``.
 
 Results
 -------

@@ -32,8 +32,9 @@ export POST_CTS_TCL = $(DESIGN_DIR)/post_cts.tcl
 export TRIM_SDC = $(SDC_FILE)
 
 # RING-CLOCKED REGISTERS
-# Every register with an active-high clear is clocked by fs, ff or the beat
-# pulse. dfbbp needs 0.50 ns low at ss -40 C against 0.62 ns for dfrtp, and
-# the flow's latch-map hook is the one place that applies a techmap after
-# synthesis. The design has no latches, so the default latch map is unused.
+# Every register with an active-high clear is clocked by the gated fs or ff
+# or by the beat pulse. dfbbp needs 0.50 ns low at ss -40 C against 0.62 ns
+# for dfrtp, and the flow's latch-map hook is the one place that applies a
+# techmap after synthesis. The design has no latches, so the default latch
+# map is unused.
 override export LATCH_MAP_FILE = $(DESIGN_DIR)/ring_flops.v

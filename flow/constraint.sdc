@@ -77,6 +77,13 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
 }
 
+# CLOCK GATES
+# fs and ff reach the registers only through the kit clock gates fs_gate and
+# ff_gate, so both clocks propagate through them. Each gate's enable is NOT
+# done, launched by clk_ref, and done changes only while both rings are
+# stopped, so the gates' enable checks fall under the clock groups below and
+# are not timed.
+
 # CROSSINGS
 # clk_ref reads the count and the overflow flag two cycles after cal falls,
 # when the ring has stopped, and count_clear only changes while the ring is
@@ -91,8 +98,8 @@ set_clock_groups -asynchronous -name ring_crossing \
 set_clock_groups -asynchronous -name beat_crossing \
   -group [get_clocks clk_ref] -group [get_clocks [concat $beat_clocks $tally_clocks]]
 
-# fs is sampled on ff through a two-flop synchroniser, the beat sampler,
-# and no other path joins the fs and the ff clocks.
+# The gated fs is sampled on the gated ff through a two-flop synchroniser,
+# the beat sampler, and no other path joins the fs and the ff clocks.
 set_clock_groups -asynchronous -name beat_sampler \
   -group [get_clocks $ring_clocks] -group [get_clocks [concat $beat_clocks $tally_clocks]]
 

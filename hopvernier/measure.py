@@ -28,6 +28,7 @@ SWEEP_TOLERANCE_NS = 0.002
 CODE_BITS = ("code4", "code3", "code2", "code1", "code0")
 TRIM_BITS = ("trim4", "trim3", "trim2", "trim1", "trim0")
 RATIO_BITS = ("ratio4", "ratio3", "ratio2", "ratio1", "ratio0")
+GATED_CLOCKS = ("fs_clock", "ff_clock")
 LOW_FRACTION = 0.3
 HIGH_FRACTION = 0.7
 READ_BEFORE_END_NS = 1.0
@@ -351,6 +352,16 @@ def trimmed_step_ps(data, conversions, vdd):
     return float(np.mean(steps)) * 1e12
 
 
+def gated_clock_edges(data, vdd):
+    """Rising edges past the trim logic's clock gates over the whole run.
+
+    The convert deck stores only the conversions, all after done, where the
+    gates must hold both gated clocks still.
+    """
+    time = vector(data, "time")
+    return sum(len(crossings(time, vector(data, name), vdd / 2)) for name in GATED_CLOCKS)
+
+
 def convert_figures(data, vdd, intervals_ns=INTERVALS_NS):
     """The whole-circuit deck's figures, by the names the limits use.
 
@@ -397,6 +408,7 @@ def convert_figures(data, vdd, intervals_ns=INTERVALS_NS):
     figures["period_ns"] = mean_period(time, vector(data, "fs"), vdd, *longest) * 1e9
     figures["power_mw"] = max(powers) * 1e3
     figures["trimmed_step_ps"] = trimmed_step_ps(data, conversions, vdd)
+    figures["gated_clock_edges"] = gated_clock_edges(data, vdd)
     return figures
 
 

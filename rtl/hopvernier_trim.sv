@@ -95,6 +95,10 @@ module hopvernier_trim #(
   logic       tail_rest;
   logic [3:0] tail;
 
+  logic       searching;
+  logic       fs_clock;
+  logic       ff_clock;
+
   // RESET RELEASE
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) reset_sync <= 2'b00;
@@ -246,11 +250,23 @@ module hopvernier_trim #(
     end
   end
 
+  // RING CLOCK GATES
+  // The rings run in every conversion after done, so fs and ff reach the
+  // registers only through a kit clock gate each, open until done. A gate
+  // takes its enable while its clock is low and passes whole pulses only,
+  // and done changes only while both rings are stopped. The beat sampler
+  // reads the gated fs too, so that after done each ring output drives one
+  // gate pin and nothing else.
+  assign searching = !done;
+
+  sky130_fd_sc_hd__dlclkp_1 fs_gate (.CLK(fs), .GATE(searching), .GCLK(fs_clock));
+  sky130_fd_sc_hd__dlclkp_1 ff_gate (.CLK(ff), .GATE(searching), .GCLK(ff_clock));
+
   // PERIOD COUNTER
   // Only the first stage runs at the ring rate. Each later stage is clocked
   // by the falling edge of the stage below, and the whole count is stable
   // long before it is read.
-  always_ff @(posedge fs or posedge count_clear)
+  always_ff @(posedge fs_clock or posedge count_clear)
     if (count_clear) count[0] <= 1'b0;
     else count[0] <= ~count[0];
 
@@ -283,7 +299,7 @@ module hopvernier_trim #(
   // for about one inverting gate at the slow corner, so the logic is
   // spread over a pipeline of that depth. It delays the first and the
   // ninth beat alike and leaves the count unchanged.
-  always_ff @(posedge ff or posedge beat_clear)
+  always_ff @(posedge ff_clock or posedge beat_clear)
     if (beat_clear) begin
       sample     <= 2'b00;
       sample_n   <= 1'b0;
@@ -298,7 +314,7 @@ module hopvernier_trim #(
       first      <= 1'b0;
       last_n     <= 1'b0;
     end else begin
-      sample     <= {sample[0], fs};
+      sample     <= {sample[0], fs_clock};
       sample_n   <= !sample[0];
       previous   <= sample[1];
       previous_n <= sample_n;
@@ -315,13 +331,13 @@ module hopvernier_trim #(
   // beat_n and last_n clear to 0, their active level, because a preset
   // flip-flop is too slow at the ring rate. fresh holds beat and finished
   // clear over the first ff edge, until both have their computed values.
-  always_ff @(posedge ff or posedge beat_clear)
+  always_ff @(posedge ff_clock or posedge beat_clear)
     if (beat_clear) fresh <= 1'b1;
     else fresh <= 1'b0;
 
   assign held = beat_clear || fresh;
 
-  always_ff @(posedge ff or posedge held)
+  always_ff @(posedge ff_clock or posedge held)
     if (held) beat <= 1'b0;
     else beat <= !beat_n;
 
@@ -338,18 +354,18 @@ module hopvernier_trim #(
       else beats[i] <= ~beats[i];
   end
 
-  always_ff @(posedge ff or posedge beat_clear)
+  always_ff @(posedge ff_clock or posedge beat_clear)
     if (beat_clear) armed <= 1'b0;
     else armed <= beats == 4'd8;
 
   // START AND END
   // started and finished only ever rise on ff, and fall only with the
   // clear. finished also stops both rings.
-  always_ff @(posedge ff or posedge beat_clear)
+  always_ff @(posedge ff_clock or posedge beat_clear)
     if (beat_clear) started <= 1'b0;
     else started <= started || first;
 
-  always_ff @(posedge ff or posedge held)
+  always_ff @(posedge ff_clock or posedge held)
     if (held) finished <= 1'b0;
     else finished <= finished || !last_n;
 
@@ -364,7 +380,7 @@ module hopvernier_trim #(
   assign cycles_rest = beat_clear || !started;
   assign tail_rest   = beat_clear || !finished;
 
-  always_ff @(posedge ff or posedge cycles_rest)
+  always_ff @(posedge ff_clock or posedge cycles_rest)
     if (cycles_rest) cycles[0] <= 1'b0;
     else cycles[0] <= ~cycles[0];
 
@@ -378,7 +394,7 @@ module hopvernier_trim #(
     if (beat_clear) cycles_overflow <= 1'b0;
     else cycles_overflow <= 1'b1;
 
-  always_ff @(posedge ff or posedge tail_rest)
+  always_ff @(posedge ff_clock or posedge tail_rest)
     if (tail_rest) tail[0] <= 1'b0;
     else tail[0] <= ~tail[0];
 

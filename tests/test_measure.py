@@ -67,7 +67,7 @@ def bit_levels(code, names):
 
 def conversion_run(codes, intervals_ns=measure.INTERVALS_NS, current_ma=0.5,
                    eoc_hold=True, ts_ns=2.0, tf_ns=1.9, ratio_code=0b01011, bad_bit=None,
-                   trim_err=0):
+                   trim_err=0, gates_open=False):
     """A run with one conversion a slot; each slot's counter shows its code."""
     slot = 100e-9
     time = np.arange(0.0, slot * len(intervals_ns), 2e-12)
@@ -94,6 +94,8 @@ def conversion_run(codes, intervals_ns=measure.INTERVALS_NS, current_ma=0.5,
                 bits[name] += step(time, t_eoc, t_end)
     vectors = {"time": time, "v(start)": start, "v(stop)": stop, "v(eoc)": eoc,
                "v(fs)": fs, "v(ff)": ff, "v(done)": np.full_like(time, VDD),
+               "v(fs_clock)": fs if gates_open else np.zeros_like(time),
+               "v(ff_clock)": ff if gates_open else np.zeros_like(time),
                "v(trim_err)": np.full_like(time, VDD * trim_err), "i(vmeas)": -current}
     for name, level in (bit_levels(0b10010, measure.TRIM_BITS)
                         | bit_levels(ratio_code, measure.RATIO_BITS)).items():
@@ -492,6 +494,19 @@ def test_convert_reads_trim_err(tmp_path):
     assert figures["trim_err"] == 0
 
 
+def test_convert_counts_edges_past_the_clock_gates(tmp_path):
+    write_raw(tmp_path / "convert.raw", conversion_run([2, 7, 13, 18]))
+    figures = measure.convert_figures(measure.read_raw(tmp_path / "convert.raw"), VDD)
+    assert figures["gated_clock_edges"] == 0
+    run = conversion_run([2, 7, 13, 18], gates_open=True)
+    fast_edges = len(measure.crossings(run["time"], run["v(ff)"], VDD / 2))
+    slow_edges = len(measure.crossings(run["time"], run["v(fs)"], VDD / 2))
+    write_raw(tmp_path / "convert.raw", run)
+    figures = measure.convert_figures(measure.read_raw(tmp_path / "convert.raw"), VDD)
+    assert slow_edges > 0 and fast_edges > 0
+    assert figures["gated_clock_edges"] == slow_edges + fast_edges
+
+
 def test_convert_trim_err_that_moves_fails(tmp_path):
     run = conversion_run([2, 7, 13, 18])
     run["v(trim_err)"][len(run["time"]) // 2:] = VDD
@@ -500,7 +515,8 @@ def test_convert_trim_err_that_moves_fails(tmp_path):
         measure.convert_figures(measure.read_raw(tmp_path / "convert.raw"), VDD)
 
 
-@pytest.mark.parametrize("absent", ["v(ff)", "v(ratio4)", "v(ratio0)", "v(trim_err)"])
+@pytest.mark.parametrize("absent", ["v(ff)", "v(ratio4)", "v(ratio0)", "v(trim_err)", "v(fs_clock)",
+                                    "v(ff_clock)"])
 def test_convert_without_the_release_2_vectors_fails(tmp_path, absent):
     run = conversion_run([2, 7, 12, 18])
     del run[absent]
