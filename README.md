@@ -18,7 +18,7 @@ hopvernier is a trimmed-bias, start-gated vernier time-to-digital core on SKY130
 | hopvernier_reference | `ip/hopvernier_reference.spice` | schematic: beta multiplier on res_high_po with a CTAT leg, start-up, trim DAC Iout = Iu (22 + code) |
 | hopvernier_core | `ip/hopvernier_core.spice`, `ip/hopvernier_mirror_array.spice`, `ip/hopvernier_ring.spice`, `layout/hopvernier_core.tcl` | drawn and extracted: edge latches, launch gates, cascode bias, mirror array (8 masters, 32 slow units, 33 fast units, a fixed half unit and a 5-bit fraction group, 53 dummies), two identical tail-fed rings, decoupling |
 | hopvernier_detector | `ip/hopvernier_detector.spice` | schematic: three TSPC flip-flops, range and order flags, static eoc latch, 5-bit counter with preset |
-| hopvernier_trim | `rtl/hopvernier_trim.sv` | SystemVerilog: period search, step search with its beat sampler, ripple counters; placed and routed by `flow/` |
+| hopvernier_trim | `rtl/hopvernier_trim.sv` | SystemVerilog: period search, step search with its beat sampler, ripple counters, kit clock gates on fs and ff that close at done; placed and routed by `flow/` |
 | model | `hopvernier/model.py`, `hopvernier/model_bench.py` | the vernier's equations, fitted to simulations of the core and the reference |
 
 The pins, timing, trim procedure, per-corner figures, records and plots are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
@@ -32,7 +32,7 @@ make convert    # the whole circuit at tt: supply ramp, both searches in the tri
 make test       # the pytest tests that CI runs
 ```
 
-`make convert` builds the Python environment, the trim logic and the drawn core (about a minute), then runs one ngspice job at tt, which took 39 minutes at tt on a partly loaded machine and up to 80 minutes in the CI rehearsal (an idle machine was not timed). It prints the trim and ratio codes, trim_err, the trimmed step read from the ring edges, and one line per interval with its code and error. `make convert TIN="0.6 1.37"` converts one to four intervals of your own (in ns, above 0 and below 2.00). `make test` takes under a minute after the set-up.
+`make convert` builds the Python environment, the trim logic and the drawn core (about a minute), then runs one ngspice job at tt, which took 60 minutes on commit ff16361 with five other simulations sharing the 8-core machine (an idle machine was not timed). It prints the trim and ratio codes, trim_err, the trimmed step read from the ring edges, and one line per interval with its code and error. `make convert TIN="0.6 1.37"` converts one to four intervals of your own (in ns, above 0 and below 2.00). `make test` takes under a minute after the set-up.
 
 `signoff run signoff/hopvernier.toml` and `signoff run signoff/hopvernier_core.toml` run every check of the two configurations, as CI does. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
@@ -40,11 +40,11 @@ make test       # the pytest tests that CI runs
 
 - The error of a conversion is code - Tin/100 ps. At the four locked intervals (0.25, 0.75, 1.25 and 1.85 ns) the ideal code truncates, so an ideal part reads -0.50 LSB there.
 - signoff's lines say "on the schematic" for the models configuration because the reference and the detector are schematics with estimated wire loads. The core is simulated from its extracted layout in every bench.
-- Every figure names its source: whole circuit (transistors, with the trim logic in Icarus), extracted core, model, or RTL.
+- Every figure names its source: whole circuit (transistors, with the trim logic in Icarus), extracted core, model, or RTL. In the whole-circuit convert bench the trim logic's two clock gates, its output buffers and the load behind the gates are kit cells on the IP's supply, so the conversion power counts them.
 
 ## Key parameters
 
-The figures come from a rehearsal of `.ci/run` on a clean clone of commit 1788130 with an empty HOME: rc 0, 113.5 min wall (6,811 s) on 8 cores, while four record runs of ours shared the machine for its first 40 minutes. hopvernier_core ended SIGNOFF PASS and hopvernier SIGNOFF OPEN, with ring_pulling and trim_pulse_cold the two failed rows, both listed in `signoff/pending` after three recorded attempts. The faults check caught all four planted faults, and the core's narrow_unit fault failed LVS. The two trim-logic rows come from a later trim_flow run on the same logic (commit 82d8a2e) with fs and ff constrained by the extracted core's measured waveform, where trim_pulse_cold is met.
+The figures come from a rehearsal of `.ci/run` on a clean clone of commit 1788130 with an empty HOME: rc 0, 113.5 min wall (6,811 s) on 8 cores, while four record runs of ours shared the machine for its first 40 minutes. hopvernier_core ended SIGNOFF PASS and hopvernier SIGNOFF OPEN, with ring_pulling and trim_pulse_cold the two failed rows, both listed in `signoff/pending` after three recorded attempts. The faults check caught all four planted faults, and the core's narrow_unit fault failed LVS. The conversion power and the two trim-logic rows come from later runs on commit ff16361, which gates the ring clocks of the trim logic and counts its cells in the conversion power (convert at tt, and trim_flow with fs and ff constrained by the extracted core's measured waveform).
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The figures come from a rehearsal of `.ci/run` on a clean clone of commit 178813
 | Step read from the conversions' ring edges (convert_step) | 97 to 103 ps | 101.7 ps | ff_hot (99.7 tt, 100.1 ss_cold) | whole circuit | met |
 | trim_err after the real searches | 0 | 0 | every corner | whole circuit | met |
 | Trimmed slow period | 1.95 to 2.05 ns | 2.011 ns | ff_hot | whole circuit | met |
-| Conversion power | at most 1.5 mW | 1.371 mW | tt | whole circuit | met |
+| Conversion power, the trim logic's clock gates counted (convert on ff16361) | at most 1.5 mW | 1.397 mW | tt | whole circuit | met |
 | Step after both searches, both rings running, cycles 1 to 19 (step, step_trimmed) | 97 to 103 ps (own), 93 to 107 ps | 101.1 ps | ff_hot (99.3 tt, 99.8 ss_cold) | extracted core | met |
 | Step after both searches at ff, 1.98 V, -40 C | 97 to 103 ps | 99.9 ps | ff_hot at -40 C | extracted core | met |
 | Step over 10 mismatch samples at ss_cold, ff_hot and ff -40 C | 93 to 107 ps each | 98.0 to 102.2 ps | ff_hot sample 9 | extracted core | met |
@@ -68,8 +68,8 @@ The figures come from a rehearsal of `.ci/run` on a clean clone of commit 178813
 | INL over 0 to 1.9 ns | at most 0.5 LSB | 0.044 LSB | ss_cold | model | met |
 | Model step against the transistors' step | within 5% | -3.69% | ff_hot | model against extracted core | met |
 | Trim testbench failures, cases, unknown outputs | 0, at least 32, 0 | 0, 222, 0 | no corner | Icarus, RTL | met |
-| Trim logic slack at ss 100 C, ss -40 C and ff -40 C, 5% derate (trim_flow on the logic of 82d8a2e) | at least 0 ns | 0.3015, 0.094 and 0.1861 ns | | routed | met |
-| Trim logic pulse-width violations at ss 100 C, ss -40 C and ff -40 C, fs and ff at the extracted core's waveform (trim_flow on the logic of 82d8a2e) | 0 | 0, 0 and 0 | worst slack +0.22 ns at ss -40 C | routed | met |
+| Trim logic slack at ss 100 C, ss -40 C and ff -40 C, 5% derate (trim_flow on ff16361) | at least 0 ns | 0.296, 0.0914 and 0.184 ns | | routed | met |
+| Trim logic pulse-width violations at ss 100 C, ss -40 C and ff -40 C, fs and ff at the extracted core's waveform (trim_flow on ff16361) | 0 | 0, 0 and 0 | worst slack +0.18 ns at ss -40 C | routed | met |
 
 ### Search decks against the trim logic
 

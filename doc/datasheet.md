@@ -9,7 +9,7 @@ Both rings take their current from one trimmed reference through one array of ma
 | hopvernier_reference | beta multiplier on res_high_po with a CTAT leg, start-up, 5-bit trim DAC, Iout = Iu (22 + code) | schematic |
 | hopvernier_core | input buffers, edge-set launch latches, launch gates, cascode bias, mirror array (8 masters, 32 slow, 33 fast, a fixed half unit and a 5-bit fraction group, 53 dummies), two tail-fed five-stage rings, MIM decoupling on iref and vc | drawn and extracted |
 | hopvernier_detector | three TSPC flip-flops, range and order flags, static eoc latch, 5-bit counter with preset | schematic |
-| hopvernier_trim | period search (successive approximation, 8-bit ripple counter with overflow flag) and step search (beat sampler, cycle and tail counters) | SystemVerilog, placed and routed on sky130_fd_sc_hd |
+| hopvernier_trim | period search (successive approximation, 8-bit ripple counter with overflow flag) and step search (beat sampler, cycle and tail counters), behind two kit clock gates on fs and ff that close when done rises | SystemVerilog, placed and routed on sky130_fd_sc_hd |
 
 ## Pins
 
@@ -81,13 +81,13 @@ From the rehearsal of `.ci/run` on a clean clone of commit 1788130 (rc 0, hopver
 | Step read from the conversions | 97 to 103 ps | 99.7 ps | 100.1 ps | 101.7 ps | | whole circuit, convert |
 | Conversion error at 0.25, 0.75, 1.25, 1.85 ns | within 2 LSB | within 0.50 LSB | within 0.50 LSB | within 0.50 LSB | | whole circuit, convert |
 | Trimmed slow period | 1.95 to 2.05 ns | 1.991 ns | 2.000 ns | 2.011 ns | | whole circuit, convert |
-| Conversion power | at most 1.5 mW | 1.371 mW | 1.260 mW | 1.554 mW | | whole circuit, convert (limit at tt) |
+| Conversion power, the trim logic's clock gates counted | at most 1.5 mW | 1.397 mW | 1.276 mW | 1.586 mW | | whole circuit, convert on ff16361 (limit at tt) |
 | Start of code 10 | 0.94 to 0.99 ns | 0.95 ns | 0.96 ns | 0.99 ns | | whole circuit, sweep |
 | Worst error, Tin of 0.02 to 1.9 ns | within 2 LSB | 0.50 LSB | 0.50 LSB | 1.00 LSB | | whole circuit, edges |
 | Model step against the transistors' step | within 5% | | | -3.69% (worst) | | model |
 | INL over 0 to 1.9 ns | at most 0.5 LSB | | 0.044 LSB (worst) | | | model |
 
-The supply current by block at tt, from `make block-currents` on commit 1788130 (doc/block-currents.md), averaged from the first START edge to the last eoc edge of convert's four conversions: reference 95.7 uA, core 445.8 uA, detector 56.3 uA, 597.8 uA in all. The release 1 record gave 486.5 uA for the core. The late tap's sinks no longer carry current, which pays for the launch fix xbd (design review S2).
+The supply current by block at tt, from `make block-currents` on commit 1788130 (doc/block-currents.md), averaged from the first START edge to the last eoc edge of convert's four conversions: reference 95.7 uA, core 445.8 uA, detector 56.3 uA, 597.8 uA in all. The release 1 record gave 486.5 uA for the core. The late tap's sinks no longer carry current, which pays for the launch fix xbd (design review S2). That record predates the trim logic's clock gates. After done the ring outputs drive only the two gates, and the conversion power at tt reads 1.397 mW with them and the logic's output buffers on the IP's supply, against 1.371 mW in the rehearsal, where the bench left the logic out (design review W2).
 
 The step sigma at tt fell from 2.66 ps (period trim alone, release 1) to 0.79 ps, because the step search takes out each part's ring mismatch to within one ratio code (about 1.5 ps of step). The conversion power at ss_cold and ff_hot is printed by the convert bench, and the limit applies at tt.
 
@@ -119,23 +119,23 @@ The jitter figure is an estimate. ngspice has no periodic noise analysis, so the
 
 | Figure | Value | Source |
 |---|---|---|
-| Self-checking testbench | 222 cases: the 203 of release 2, and lost beats in the first, the confirming and the rerun's trial, dead slow and fast rings, fs stuck high and low, a ring that needs trim code 33 and a step that needs ratio code 34; 0 failures, 0 unknown outputs after reset | Icarus, trim_tb, rehearsal of 1788130 |
-| Worst slack, ss 100 C 1.60 V, 5% derate | 0.3015 ns | routed, trim_flow on the logic of 82d8a2e |
-| Worst slack, ss -40 C 1.60 V, 5% derate | 0.094 ns | routed, trim_flow on the logic of 82d8a2e |
-| Worst slack, ff -40 C 1.95 V, 5% derate | 0.1861 ns | routed, trim_flow on the logic of 82d8a2e |
-| Pulse-width and minimum-period violations, fs and ff at their measured waveforms | 0 at every corner; worst slack +0.27 ns at ss 100 C, +0.22 ns at ss -40 C, +0.65 ns at ff -40 C | routed, trim_flow on the logic of 82d8a2e |
-| Detailed-route violations | 0 | routed, trim_flow on the logic of 82d8a2e |
+| Self-checking testbench | 222 cases: the 203 of release 2, and lost beats in the first, the confirming and the rerun's trial, dead slow and fast rings, fs stuck high and low, a ring that needs trim code 33 and a step that needs ratio code 34. After done in every case both rings run as in conversions, and no edge may pass the clock gates. 0 failures, 0 unknown outputs after reset | Icarus, trim_tb on ff16361 |
+| Worst slack, ss 100 C 1.60 V, 5% derate | 0.296 ns | routed, trim_flow on ff16361 |
+| Worst slack, ss -40 C 1.60 V, 5% derate | 0.0914 ns | routed, trim_flow on ff16361 |
+| Worst slack, ff -40 C 1.95 V, 5% derate | 0.184 ns | routed, trim_flow on ff16361 |
+| Pulse-width and minimum-period violations, fs and ff at their measured waveforms | 0 at every corner; worst slack +0.23 ns at ss 100 C, +0.18 ns at ss -40 C, +0.64 ns at ff -40 C | routed, trim_flow on ff16361 |
+| Detailed-route violations | 0 | routed, trim_flow on ff16361 |
 
-The registers clocked by fs, ff and the beat pulse are mapped to dfbbp (flow/ring_flops.v). fs and ff are constrained with the waveform of the extracted core, both rings running at the trimmed codes and each output loaded by a kit clock buffer, measured at vdd/2 over cycles 3 to 18:
+fs and ff enter the logic through a kit clock gate each (dlclkp_1), enabled while done is low. A gate takes its enable while its clock is low and passes only whole pulses, and done changes only while both rings are stopped. The beat sampler reads the gated fs, and the flow builds its clock trees behind the gates, so after done each ring output drives one gate pin and no register of the logic is clocked during a conversion. The registers clocked by the gated fs and ff and by the beat pulse are mapped to dfbbp (flow/ring_flops.v). fs and ff are constrained with the waveform of the extracted core, both rings running at the trimmed codes and each output loaded by a kit clock buffer, measured at vdd/2 over cycles 3 to 18:
 
 | Corner | Codes (trim, ratio) | fs period | fs high | ff period | ff high |
 |---|---|---|---|---|---|
 | ss_cold (timing corners ss 100 C and ss -40 C) | 25, 16 | 2.000 ns | 0.835 ns (41.8%) | 1.899 ns | 0.817 ns (43.0%) |
 | ff_hot (timing corner ff -40 C) | 4, 16 | 2.011 ns | 0.824 ns (41.0%) | 1.909 ns | 0.793 ns (41.6%) |
 
-The high phase is the short one. At ss -40 C a dfbbp needs 0.63 ns high at its pin against 0.84 ns.
+The high phase is the short one. At ss -40 C a dfbbp needs 0.62 ns high at its pin against 0.80 ns behind the clock gate and tree.
 
-The trim_flow figures above come from `signoff sim signoff/hopvernier.toml trim_flow` on the logic of commit 82d8a2e with this waveform (flow wall time 436 s). The waveform comes from a scratch deck of both rings launched together at fixed codes through signoff sim (50 ns, reltol 1e-4, 10 ps bound), which is not part of the project.
+The trim_flow figures above come from `signoff sim signoff/hopvernier.toml trim_flow` on commit ff16361 with this waveform (flow wall time 238 s). The waveform comes from a scratch deck of both rings launched together at fixed codes through signoff sim (50 ns, reltol 1e-4, 10 ps bound), which is not part of the project.
 
 fs and ff are each timed as a 1.40 ns clock, below the fastest first trial period that the step bench measured (1.457 ns at ff_hot over 10 mismatch samples in release 1), and each ripple stage as its own clock. The ring-rate logic of the beat sampler is a pipeline of one gate a stage, because at the slow corner a flip-flop leaves room for about one inverting gate at 1.40 ns. Both rings run for about 0.67 us in all at a 100 ps step at the drawn core's launch phase, and up to 0.76 us at the worst phase with a 90 ps step (trim testbench).
 
