@@ -1,7 +1,9 @@
 * TRIM LOGIC ON THE RING CLOCKS
 * fs and ff drive only the trim logic's two clock gates (dlclkp_1), here on
 * the IP's supply so that the conversion power counts them. Each gate's
-* enable is the logic's own, brought out of the co-simulation. Behind the
+* enable is the logic's own, brought out of the co-simulation through the
+* deck's DAC bridge, an ideal driver with 50 ps edges that stands for the
+* logic's inverter; it changes only while both rings are stopped. Behind the
 * gates, after done, no cell toggles: the flow's clock trees (clkbuf_16)
 * and the 22 ring-clocked registers (dfbbp_1) stand here as the load they
 * put on the gated clocks, first buffer inputs and route. Their leakage, well
